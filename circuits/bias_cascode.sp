@@ -30,12 +30,4 @@ xpark2  vbp_cas  amp_en   vdd   vdd  sg13_hv_pmos w=1u l=0.5u ng=1
 xpark3  vbn_sink amp_en_b vss   vss  sg13_hv_nmos w=1u l=0.5u ng=1
 xpark4  vbn_cas  amp_en_b vss   vss  sg13_hv_nmos w=1u l=0.5u ng=1
 
-* wire loads
-xw1 vbp_tail vss cparasitic c=10f
-xw2 vbn_sink vss cparasitic c=15f
-xw3 vbn_cas  vss cparasitic c=10f
-xw4 vbp_cas  vss cparasitic c=10f
-xw5 rep_a    vss cparasitic c=2f
-xw6 rep_c    vss cparasitic c=2f
-
 .ends bias_cascode

@@ -5,7 +5,7 @@
 * folding node. The loop's Cc returns through the output nMOS cascode, so that
 * device carries 20 uA for gm near 200 uS.
 
-.subckt ea_fc vdd vss vbp_tail vbp_cas vbn_cas vbn_sink inp inn out comp
+.subckt ea_fc vdd vss amp_en_b vbp_tail vbp_cas vbn_cas vbn_sink inp inn out comp
 
 * tail, 2 x 10 uA
 xtail1  tail     vbp_tail vdd   vdd  sg13_hv_pmos w=18u l=1u ng=2    $ gm/Id 9, L=1 ample for tail impedance
@@ -35,13 +35,11 @@ xpc_l   diode    vbp_cas  mid_l vdd  sg13_hv_pmos w=80u l=1u ng=8    $ gm/Id 13:
 xpc_r1  out      vbp_cas  mid_r vdd  sg13_hv_pmos w=80u l=1u ng=8
 xpc_r2  out      vbp_cas  mid_r vdd  sg13_hv_pmos w=80u l=1u ng=8
 
-* wire loads
-xw1 tail   vss cparasitic c=8f
-xw2 fold_l vss cparasitic c=6f
-xw3 comp   vss cparasitic c=8f
-xw4 diode  vss cparasitic c=6f
-xw5 mid_l  vss cparasitic c=3f
-xw6 mid_r  vss cparasitic c=3f
-xw7 out    vss cparasitic c=6f
+* power-down holds
+* The vout discharge pulls comp down through Cc within tens of ns while the
+* sinks are parked, and fold_l follows through the pair. Both are held at vss
+* so that no n+ junction forward-biases into the substrate.
+xhold_c comp     amp_en_b vss   vss  sg13_hv_nmos w=8u l=0.5u ng=2   $ 0.45 mA of Cc current at under 0.2 V
+xhold_f fold_l   amp_en_b vss   vss  sg13_hv_nmos w=2u l=0.5u ng=1
 
 .ends ea_fc
