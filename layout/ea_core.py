@@ -1,0 +1,412 @@
+# ---------------------------------------------------------------------------
+# ea_core.py   drawn error amplifier core from SG13_dev PCells
+# ---------------------------------------------------------------------------
+# Run from the project root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ea_core.py
+
+import os
+
+import pya
+
+GDS = "build/gds/ea_core.gds"
+PNG = "doc/img/ea_core_layout.png"
+LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+# ---------------------------------------------------------------------------
+# Devices of ea_fc and bias_cascode
+# ---------------------------------------------------------------------------
+# A device named k times in ROWS is drawn as k equal units of w/k and ng/k.
+
+DEVICES = {
+    # name       type  w      l     ng  drain       gate        source   bulk
+    "xtail1":   ("p",  18.0,  1.0,  2,  "tail",     "vbp_tail", "vdd",   "vdd"),
+    "xtail2":   ("p",  18.0,  1.0,  2,  "tail",     "vbp_tail", "vdd",   "vdd"),
+    "xin_p":    ("p",  40.0,  1.0,  4,  "comp",     "inp",      "tail",  "tail"),
+    "xin_n":    ("p",  40.0,  1.0,  4,  "fold_l",   "inn",      "tail",  "tail"),
+    "xsink_l1": ("n",  22.0,  4.0,  4,  "fold_l",   "vbn_sink", "vss",   "vss"),
+    "xsink_l2": ("n",  22.0,  4.0,  4,  "fold_l",   "vbn_sink", "vss",   "vss"),
+    "xsink_r1": ("n",  22.0,  4.0,  4,  "comp",     "vbn_sink", "vss",   "vss"),
+    "xsink_r2": ("n",  22.0,  4.0,  4,  "comp",     "vbn_sink", "vss",   "vss"),
+    "xsink_r3": ("n",  22.0,  4.0,  4,  "comp",     "vbn_sink", "vss",   "vss"),
+    "xcas_l":   ("n",   6.5,  1.0,  1,  "diode",    "vbn_cas",  "fold_l", "vss"),
+    "xcas_r1":  ("n",   6.5,  1.0,  1,  "out",      "vbn_cas",  "comp",  "vss"),
+    "xcas_r2":  ("n",   6.5,  1.0,  1,  "out",      "vbn_cas",  "comp",  "vss"),
+    "xmir_l":   ("p",  40.0,  1.0,  4,  "mid_l",    "diode",    "vdd",   "vdd"),
+    "xmir_r1":  ("p",  40.0,  1.0,  4,  "mid_r",    "diode",    "vdd",   "vdd"),
+    "xmir_r2":  ("p",  40.0,  1.0,  4,  "mid_r",    "diode",    "vdd",   "vdd"),
+    "xpc_l":    ("p",  80.0,  1.0,  8,  "diode",    "vbp_cas",  "mid_l", "vdd"),
+    "xpc_r1":   ("p",  80.0,  1.0,  8,  "out",      "vbp_cas",  "mid_r", "vdd"),
+    "xpc_r2":   ("p",  80.0,  1.0,  8,  "out",      "vbp_cas",  "mid_r", "vdd"),
+    "xhold_c":  ("n",   8.0,  0.5,  2,  "comp",     "amp_en_b", "vss",   "vss"),
+    "xhold_f":  ("n",   2.0,  0.5,  1,  "fold_l",   "amp_en_b", "vss",   "vss"),
+    "xin":      ("p",  18.0,  1.0,  2,  "vbp_tail", "vbp_tail", "vdd",   "vdd"),
+    "xconn":    ("p",   4.0,  0.5,  1,  "vbp_tail", "amp_en_b", "iref",  "vdd"),
+    "xsrc_a":   ("p",   9.0,  1.0,  1,  "vbn_sink", "vbp_tail", "vdd",   "vdd"),
+    "xrc_a":    ("n",   3.25, 1.0,  1,  "vbn_sink", "vbn_cas",  "rep_a", "vss"),
+    "xrs_a":    ("n",  11.0,  4.0,  2,  "rep_a",    "vbn_sink", "vss",   "vss"),
+    "xsrc_b":   ("p",   4.5,  1.0,  1,  "vbn_cas",  "vbp_tail", "vdd",   "vdd"),
+    "xdio_b":   ("n",   1.0,  8.0,  1,  "vbn_cas",  "vbn_cas",  "vss",   "vss"),
+    "xsnk_c":   ("n",   5.5,  4.0,  1,  "vbp_cas",  "vbn_sink", "vss",   "vss"),
+    "xdio_c":   ("p",  20.0,  1.0,  2,  "vbp_cas",  "vbp_cas",  "rep_c", "vdd"),
+    "xrm_c":    ("p",   1.5,  1.0,  1,  "rep_c",    "vbp_cas",  "vdd",   "vdd"),
+    "xpark1":   ("p",   1.0,  0.5,  1,  "vbp_tail", "amp_en",   "vdd",   "vdd"),
+    "xpark2":   ("p",   1.0,  0.5,  1,  "vbp_cas",  "amp_en",   "vdd",   "vdd"),
+    "xpark3":   ("n",   1.0,  0.5,  1,  "vbn_sink", "amp_en_b", "vss",   "vss"),
+    "xpark4":   ("n",   1.0,  0.5,  1,  "vbn_cas",  "amp_en_b", "vss",   "vss"),
+}
+
+# ---------------------------------------------------------------------------
+# Rows, bottom to top
+# ---------------------------------------------------------------------------
+# "~name" is a dummy of two fingers shaped like name's, tied to the region's
+# rail. Tracks are Metal2 levels over the fingers (upper) and below the gate
+# contacts (lower); level 0 of the lower ones lies on the gate contact bar.
+
+ROWS = [
+    # name         region  units
+    ("sinks",      "nmos", "xrs_a ~xsink_r1 xsink_r1 xsink_l1 xsink_r2 xsink_l2 xsink_r3 ~xsink_r1 xsnk_c",
+                   {"vss": 0, "comp": 1, "fold_l": 2, "rep_a": 3, "vbp_cas": 3},
+                   {"vbn_sink": 0}),
+    ("cascodes",   "nmos", "xrc_a ~xcas_l xcas_r1 xcas_l xcas_r2 ~xcas_l xhold_f xhold_c xpark3 xpark4 xdio_b",
+                   {"vss": 0, "vbn_sink": 1, "vbn_cas": 1, "fold_l": 2, "rep_a": 2, "comp": 3, "out": 4, "diode": 5},
+                   {"vbn_cas": 0, "amp_en_b": 1}),
+    ("pair_a",     "pair", "~xin_p xin_p xin_n ~xin_p",
+                   {"tail": 0, "comp": 1, "fold_l": 2},
+                   {"inp": 0, "inn": 1}),
+    ("pair_b",     "pair", "~xin_p xin_n xin_p ~xin_p",
+                   {"tail": 0, "comp": 1, "fold_l": 2},
+                   {"inp": 0, "inn": 1}),
+    ("cascodes_p", "pmos", "~xpc_l xpc_r1 xpc_l xpc_r2 xpc_r2 xpc_l xpc_r1 ~xpc_l xdio_c",
+                   {"vdd": 0, "mid_r": 1, "mid_l": 2, "out": 3, "diode": 4, "rep_c": 5},
+                   {"vbp_cas": 0}),
+    ("mirror",     "pmos", "~xmir_l xmir_r1 xmir_l xmir_r2 xmir_r2 xmir_l xmir_r1 ~xmir_l xrm_c xpark2",
+                   {"vdd": 0, "mid_r": 1, "mid_l": 2, "rep_c": 1, "vbp_cas": 1},
+                   {"diode": 0, "vbp_cas": 1, "amp_en": 2}),
+    ("tails",      "pmos", "~xtail1 xsrc_a xtail1 xin xtail2 xsrc_b ~xtail1 xconn xpark1",
+                   {"vdd": 0, "tail": 1, "vbp_tail": 1, "vbn_sink": 2, "vbn_cas": 3, "iref": 4},
+                   {"vbp_tail": 1}),
+]
+
+# rail of each region, tied through its ring
+REGIONS = {"nmos": "vss", "pair": "tail", "pmos": "vdd"}
+
+# Metal3 trunk of each net: um from the centre line, or (device, terminal, um)
+TRUNKS = {
+    "inp":      -0.4,
+    "inn":       0.4,
+    "comp":     -1.2,
+    "fold_l":    1.2,
+    "out":      -2.0,
+    "diode":     2.0,
+    "tail":     -2.8,
+    "mid_l":     2.8,
+    "mid_r":    -3.6,
+    "rep_a":    ("xrs_a",  "d", 0.0),
+    "rep_c":    ("xrm_c",  "d", 0.0),
+    "vbp_cas":  ("xpark2", "d", 0.0),
+    "vbn_sink": ("xpark3", "d", 0.0),
+    "vbn_cas":  ("xpark4", "d", 0.0),
+    "vbp_tail": ("xconn",  "d", 0.4),
+    "iref":     ("xconn",  "s", -0.3),
+    "amp_en_b": ("xconn",  "g", 0.0),
+    "amp_en":   ("xpark1", "g", 0.0),
+}
+
+# signal ports run up to the top edge on their trunks
+PORTS = ["iref", "amp_en", "amp_en_b", "inp", "inn", "out", "comp"]
+
+# ---------------------------------------------------------------------------
+# Rules and pitches (um)
+# ---------------------------------------------------------------------------
+
+GAP        = 0.60    # between units in a row
+TIE        = 1.00    # tie width; ntap1 needs 1 um for NBL.a
+CORNER     = 0.30    # gap between ring sides
+CLEAR      = 1.20    # ring to the nearest device
+PITCH      = 0.60    # Metal2 track pitch
+TRACK      = 0.30    # Metal2 track and Metal3 trunk width
+UPPER0     = 0.25    # centre of the first upper track above the active
+BAR_LO     = -0.62   # gate contact bar, below the active
+BAR_HI     = -0.32
+ROW_GAP    = 0.50
+REGION_GAP = {"pair": 1.00, "pmos": 3.80}   # NWell to ptap; nBuLay to nBuLay (NBL.c)
+VIA        = 0.19
+CONT       = 0.16
+
+L = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "m1_pin": (8, 2), "m1_text": (8, 25), "m3_pin": (30, 2), "m3_text": (30, 25),
+}
+
+# ---------------------------------------------------------------------------
+# Layout and PCells
+# ---------------------------------------------------------------------------
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ea_core")
+layers = {key: layout.layer(*value) for key, value in L.items()}
+pcells = {}
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(layers[layer]).insert(pya.DBox(x0, y0, x1, y1))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def um(value):
+    return f"{round(value, 4):g}u"
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        cell = layout.create_cell(name, "SG13_dev", {k: um(v) if k != "ng" else v for k, v in params.items()})
+        shapes = lambda layer: sorted((s.dbox for s in cell.each_shape(layers[layer])), key=lambda b: b.left)
+        pcells[key] = (cell, shapes("m1"), shapes("poly"), pya.Region(cell.begin_shapes_rec(layers["activ"])).bbox())
+    return pcells[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+# ---------------------------------------------------------------------------
+# Units
+# ---------------------------------------------------------------------------
+
+
+class Unit:
+    def __init__(self, token, region):
+        name = token.lstrip("~")
+        kind, w, l, ng, drain, gate, source, bulk = DEVICES[name]
+        if token.startswith("~"):
+            self.name, self.ng, self.w = None, 2, 2 * w / ng
+            drain = gate = source = REGIONS[region]
+        else:
+            count = sum(row[2].split().count(name) for row in ROWS)
+            if ng % count or bulk != ("vss" if kind == "n" else REGIONS[region]):
+                raise SystemExit(f"{name}: {count} units of ng={ng} or bulk {bulk} in region {region}")
+            self.name, self.ng, self.w = name, ng // count, w / count
+        self.kind, self.l, self.gate = kind, l, gate
+        self.nets = [source if i % 2 == 0 else drain for i in range(self.ng + 1)]
+        cell, self.strips, self.fingers, activ = pcell("nmosHV" if kind == "n" else "pmosHV",
+                                                       w=self.w, l=l, ng=self.ng)
+        self.cell, self.width, self.height = cell, activ.width() * layout.dbu, activ.height() * layout.dbu
+
+    def place(self, x, y):
+        self.x, self.y = x, y
+        place(self.cell, x, y)
+        self.strip_x = [x + s.center().x for s in self.strips]
+        self.poly_x = (x + self.fingers[0].left, x + self.fingers[-1].right)
+        self.gate_x = [x + f.center().x for f in self.fingers]
+
+    def anchor(self, terminal):
+        if terminal == "g":
+            return sum(self.poly_x) / 2
+        net = {"d": DEVICES[self.name][4], "s": DEVICES[self.name][6]}[terminal]
+        return self.strip_x[self.nets.index(net)]
+
+
+rows = []
+for name, region, tokens, upper, lower in ROWS:
+    units = [Unit(token, region) for token in tokens.split()]
+    depth = -BAR_LO + 0.15 + PITCH * max(lower.values(), default=0) + 0.05
+    rows.append(dict(name=name, region=region, units=units, upper=upper, lower=lower, depth=depth,
+                     height=max(u.height for u in units)))
+
+# ---------------------------------------------------------------------------
+# Placement
+# ---------------------------------------------------------------------------
+# Every row is centred on x = 0 and sits on its active bottom edge.
+
+regions = []
+y = 0.0
+for row in rows:
+    if not regions or regions[-1]["name"] != row["region"]:
+        if regions:
+            y = regions[-1]["box"][3] + TIE + REGION_GAP[row["region"]]
+        regions.append(dict(name=row["region"], rows=[], box=[0, y + TIE, 0, 0]))
+        y += TIE + CLEAR + row["depth"]
+    else:
+        y += ROW_GAP + row["depth"]
+    region = regions[-1]
+    region["rows"].append(row)
+    row["y"] = y = snap(y)
+    width = sum(u.width for u in row["units"]) + GAP * (len(row["units"]) - 1)
+    x = -width / 2
+    for unit in row["units"]:
+        unit.place(snap(x), snap(y))
+        x += unit.width + GAP
+    left, right = -width / 2 - CLEAR, width / 2 + CLEAR
+    region["box"] = [min(region["box"][0], left), region["box"][1], max(region["box"][2], right),
+                     y + row["height"] + CLEAR]
+    y += row["height"]
+
+first = {}
+for row in rows:
+    for unit in row["units"]:
+        if unit.name:
+            first.setdefault(unit.name, unit)
+
+trunk_x = {}
+for net, where in TRUNKS.items():
+    trunk_x[net] = where if isinstance(where, float) else first[where[0]].anchor(where[1]) + where[2]
+
+# ---------------------------------------------------------------------------
+# Rings and wells
+# ---------------------------------------------------------------------------
+
+rail_x = {}
+for region in regions:
+    x0, y0, x1, y1 = region["box"] = [snap(v) for v in region["box"]]
+    tie = "ptap1" if region["name"] == "nmos" else "ntap1"
+    horizontal = pcell(tie, w=x1 - x0, l=TIE)
+    vertical = pcell(tie, w=TIE, l=y1 - y0 + 2 * TIE)
+    place(horizontal[0], x0, y0 - TIE)
+    place(horizontal[0], x0, y1)
+    place(vertical[0], x0 - CORNER - TIE, y0 - TIE)
+    place(vertical[0], x1 + CORNER, y0 - TIE)
+    m1_h, m1_v = horizontal[1][0], vertical[1][0]
+    for strip_y in (y0 - TIE, y1):
+        low, high = strip_y + m1_h.bottom, strip_y + m1_h.top
+        box("m1", x0 - CORNER - TIE + m1_v.left, low, x0 + m1_h.left + 0.1, high)
+        box("m1", x0 + m1_h.right - 0.1, low, x1 + CORNER + m1_v.right, high)
+    if tie == "ptap1":
+        for strip_y in (y0 - TIE, y1):
+            box("psd", x0 - CORNER - TIE - 0.03, strip_y - 0.03, x1 + CORNER + TIE + 0.03, strip_y + TIE + 0.03)
+    region["rail_x"] = x0 - CORNER - TIE / 2
+    region["outer"] = (x0 - CORNER - TIE, y0 - TIE, x1 + CORNER + TIE, y1 + TIE)
+    inner = (x0 + 0.4, y0 + 0.4, x1 - 0.4, y1 - 0.4)
+    box("tgo", *inner)
+    if region["name"] != "nmos":
+        box("psd", *inner)
+        ox0, oy0, ox1, oy1 = region["outer"]
+        box("nwell", ox0 - 0.62, oy0 - 0.62, ox1 + 0.62, oy1 + 0.62)
+    for row in region["rows"]:
+        row["rail_x"] = region["rail_x"]
+
+top_y = regions[-1]["outer"][3]
+
+# ---------------------------------------------------------------------------
+# Gates, strips and tracks
+# ---------------------------------------------------------------------------
+
+tracks = {}        # (row, net, upper) -> [y, xs]
+trunk_y = {net: [] for net in TRUNKS}
+
+
+def via1(x, y):
+    square("m1", x, y, VIA + 0.1)
+    square("via1", x, y, VIA)
+
+
+def via2(x, y):
+    square("via2", x, y, VIA)
+
+
+for index, row in enumerate(rows):
+    base, upper, lower = row["y"], row["upper"], row["lower"]
+    bar_y = base + (BAR_LO + BAR_HI) / 2
+    for net, level in upper.items():
+        tracks[(index, net, True)] = [base + UPPER0 + PITCH * level, []]
+    for net, level in lower.items():
+        tracks[(index, net, False)] = [bar_y - PITCH * level, []]
+    rail = tracks.get((index, REGIONS[row["region"]], True))
+    if rail:
+        via1(row["rail_x"], rail[0])
+        rail[1].append(row["rail_x"])
+
+    for unit in row["units"]:
+        # gate contact bar
+        x0, x1 = unit.poly_x
+        box("poly", x0, base + BAR_LO, x1, base - 0.18)
+        for gx in unit.gate_x:
+            square("cont", gx, bar_y, CONT)
+        jumpers = [sx for sx, net in zip(unit.strip_x, unit.nets) if net == unit.gate]
+        m0 = min([x0] + [sx - 0.08 for sx in jumpers])
+        m1 = max([x1] + [sx + 0.08 for sx in jumpers])
+        box("m1", m0, base + BAR_LO, m1, base + BAR_HI)
+        for sx in jumpers:
+            box("m1", sx - 0.08, bar_y, sx + 0.08, base)
+
+        gate_track = tracks.get((index, unit.gate, False))
+        bar_tied = bool(gate_track) or unit.gate in trunk_x and x0 + 0.2 <= trunk_x[unit.gate] <= x1 - 0.2
+        if gate_track:
+            gx = (x0 + x1) / 2
+            if gate_track[0] < bar_y:
+                box("m1", gx - 0.145, gate_track[0] - 0.145, gx + 0.145, base + BAR_LO)
+            via1(gx, gate_track[0])
+            gate_track[1].append(gx)
+        elif bar_tied:
+            square("m2", trunk_x[unit.gate], bar_y, 0.38)
+            via1(trunk_x[unit.gate], bar_y)
+            via2(trunk_x[unit.gate], bar_y)
+            trunk_y[unit.gate].append(bar_y)
+        elif not jumpers:
+            raise SystemExit(f"{row['name']}: gate {unit.gate} of {unit.name} has no connection")
+
+        # source and drain strips
+        for sx, net in zip(unit.strip_x, unit.nets):
+            if net == unit.gate and bar_tied:
+                continue
+            track = tracks.get((index, net, True))
+            if not track:
+                raise SystemExit(f"{row['name']}: no track for {net} of {unit.name or 'dummy'}")
+            if track[0] > base + unit.height - 0.15:
+                raise SystemExit(f"{row['name']}: track {net} is above {unit.name or 'dummy'}")
+            via1(sx, track[0])
+            track[1].append(sx)
+
+for (index, net, upper), (y, xs) in tracks.items():
+    if net in trunk_x:
+        xs.append(trunk_x[net])
+        via2(trunk_x[net], y)
+        trunk_y[net].append(y)
+    if not xs:
+        raise SystemExit(f"{rows[index]['name']}: track {net} is unused")
+    box("m2", min(xs) - 0.2, y - TRACK / 2, max(max(xs) + 0.2, min(xs) + 0.4), y + TRACK / 2)
+
+# ---------------------------------------------------------------------------
+# Trunks and ports
+# ---------------------------------------------------------------------------
+
+for net, x in trunk_x.items():
+    ys = trunk_y[net] + ([top_y] if net in PORTS else [])
+    if len(ys) < 2:
+        raise SystemExit(f"trunk {net} joins nothing")
+    y0, y1 = min(ys) - 0.2, max(ys) + (0.0 if net in PORTS else 0.2)
+    box("m3", x - TRACK / 2, y0, x + TRACK / 2, y1)
+    if net in PORTS:
+        box("m3_pin", x - TRACK / 2, y1 - 1.0, x + TRACK / 2, y1)
+        top.shapes(layers["m3_text"]).insert(pya.DText(net, x, y1 - 0.5))
+
+for net, region in (("vss", regions[0]), ("vdd", regions[-1])):
+    x0, y0, x1, y1 = region["outer"]
+    pin_y = y0 + TIE / 2 if net == "vss" else y1 - TIE / 2
+    box("m1_pin", (x0 + x1) / 2 - 1.0, pin_y - 0.3, (x0 + x1) / 2 + 1.0, pin_y + 0.3)
+    top.shapes(layers["m1_text"]).insert(pya.DText(net, (x0 + x1) / 2, pin_y))
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+layout.write(GDS)
+
+view = pya.LayoutView()
+view.load_layout(GDS, False)
+view.load_layer_props(LYP)
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 900, 600)
+
+width, height = top.dbbox().width(), top.dbbox().height()
+print(f"ea_core: {width:.2f} x {height:.2f} um, {sum(len(r['units']) for r in rows)} units")
