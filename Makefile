@@ -9,8 +9,10 @@ CORNERS := $(shell sed -n 's/^name *= *"\(.*_.*_.*\)"/\1/p' $(LIMITS) | grep -E 
 PYTHON  ?= python3
 
 GMID_DECKS := gmid_nmos gmid_pmos pass_ff85 pass_ss_m40 pass_tt27
+CORE       := signoff/ea_core.toml
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl gmid sim test signoff
+.PHONY: all rtl gmid layout extract sim test signoff
 
 all: rtl
 
@@ -38,6 +40,22 @@ gmid:
 	done
 	$(PYTHON) scripts/gmid_plot.py --data build/gmid --img doc/img
 	$(PYTHON) scripts/pass_size.py --data build/gmid
+
+# ---------------------------------------------------------------------------
+# Drawn amplifier core
+# ---------------------------------------------------------------------------
+
+layout:
+	mkdir -p build/gds doc/img
+	$(KLAYOUT) -r layout/ea_core.py
+
+# the run's own lines and table give DRC, LVS and each corner's figures
+extract: layout
+	signoff extract $(CORE) ea_core
+	signoff run -v $(CORE) > build/ea_core_signoff.log; status=$$?; \
+	  grep -E -A1 '^(PASS|FAIL) +(drc|lvs|pex) ' build/ea_core_signoff.log; \
+	  tr , '\t' < build/signoff/ea_core/spec/values.csv; \
+	  tail -n 1 build/ea_core_signoff.log; exit $$status
 
 # ---------------------------------------------------------------------------
 # Whole regulator at one corner
