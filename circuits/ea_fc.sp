@@ -23,9 +23,18 @@ xsink_r2 comp    vbn_sink vss   vss  sg13_hv_nmos w=22u l=4u ng=4
 xsink_r3 comp    vbn_sink vss   vss  sg13_hv_nmos w=22u l=4u ng=4
 
 * nMOS cascodes
-xcas_l  diode    vbn_cas  fold_l vss sg13_hv_nmos w=6.5u l=1u ng=1   $ gm/Id 10, 10 uA
-xcas_r1 out      vbn_cas  comp   vss sg13_hv_nmos w=6.5u l=1u ng=1   $ 20 uA sets gm_c for the Cc pole pair
-xcas_r2 out      vbn_cas  comp   vss sg13_hv_nmos w=6.5u l=1u ng=1
+xcas_l  shield_l vbn_cas  fold_l vss sg13_hv_nmos w=6.5u l=1u ng=1   $ gm/Id 10, 10 uA
+xcas_r1 shield_r vbn_cas  comp   vss sg13_hv_nmos w=6.5u l=1u ng=1   $ 20 uA sets gm_c for the Cc pole pair
+xcas_r2 shield_r vbn_cas  comp   vss sg13_hv_nmos w=6.5u l=1u ng=1
+
+* drain shields
+* With the gate 0.5 V below vdd at no load, a lone cascode would see 2.6 V
+* and its avalanche current would cut the output resistance fivefold. The
+* shield, gated from vbp_cas, takes most of that drop and sits in triode
+* when the gate is low at full load.
+xshd_l  diode    vbp_cas  shield_l vss sg13_hv_nmos w=20u l=0.5u ng=2  $ diode side kept equal to the output side
+xshd_r1 out      vbp_cas  shield_r vss sg13_hv_nmos w=20u l=0.5u ng=2  $ 3 mV in triode at 5 mA, ss, 3.0 V, 85 C
+xshd_r2 out      vbp_cas  shield_r vss sg13_hv_nmos w=20u l=0.5u ng=2
 
 * top mirror 1:2, low-voltage cascode
 xmir_l  mid_l    diode    vdd   vdd  sg13_hv_pmos w=40u l=1u ng=4    $ gm/Id 12, low Vdsat for the gate near vdd at ff no load

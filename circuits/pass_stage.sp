@@ -7,7 +7,7 @@
 .subckt pass_stage vdd vss gate comp fb vout pass_en pass_en_b
 
 * pass device
-xpass   vout    gate     vdd  vdd  sg13_hv_pmos w=80u l=0.5u ng=8   $ 5 mA at Vsg 2.1 V ss-cold; 22 uA at Vsg 0.54 V ff-hot
+xpass   vout    gate     vdd  vdd  sg13_hv_pmos w=100u l=0.5u ng=10 $ 5 mA at Vsg 2.1 V ss, 3.0 V, 85 C; 22 uA at Vsg 0.52 V ff-hot
 
 * release switches
 xpull   gate    pass_en  vdd  vdd  sg13_hv_pmos w=4u l=0.5u ng=1    $ holds the gate against the amplifier's 30 uA
@@ -19,9 +19,9 @@ xrt2    rt      fb       vss       rppd w=1u l=57u
 xrb1    fb      rb       vss       rppd w=1u l=57u
 xrb2    rb      vss      vss       rppd w=1u l=57u
 
-* gate damping, 10 kOhm + 1 pF to vdd
-xrd     gate    damp     vss       rppd w=1u l=38u                  $ resistive near the 20-40 MHz pole pair of the Cc loop
-xcd     damp    vdd      cap_cmim w=26u l=26u                      $ 1 pF; open at DC, keeps the gate following vdd
+* gate damping, 8.4 kOhm + 1.25 pF to vdd
+xrd     gate    damp     vss       rppd w=1u l=32u                  $ 8.4 kOhm, resistive near the 20-40 MHz pole pair of the Cc loop
+xcd     damp    vdd      cap_cmim w=29u l=29u                      $ 1.25 pF; open at DC, keeps the gate following vdd
 
 * compensation and output capacitance
 xcc     vout    comp     cap_cmim w=70u l=70u                      $ 7.5 pF
