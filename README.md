@@ -73,7 +73,8 @@ built yet, and CI prints it.
 
 The project needs the machine's ngspice 45, Icarus Verilog, Yosys with
 read_slang, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off command
-`signoff`. Python needs numpy, matplotlib and pytest (`requirements.txt`).
+`signoff`. Python needs numpy, matplotlib, pytest and klayout
+(`requirements.txt`).
 
 Run the whole regulator, sequencer included, at one corner:
 
@@ -90,6 +91,21 @@ means that everything that failed is on the pending list.
 The other targets are `make gmid` (gm/Id curves of the sg13_hv devices and
 the pass device table, plots in `doc/img/`), `make rtl` (the Icarus image of
 the sequencer) and `make test`.
+
+The kit's latch-up rule LU.b and its wide-metal spacing rules (M1.e, M2.e to
+M5.e, M1.f to M5.f and TM2.bR) are also measured by the project's own script
+on the drawn error amplifier core:
+
+    python3 scripts/layout_rules.py build/gds/ea_core.gds --top ea_core
+
+It runs under python3 or `$PYTHON_EXE` alike, because both import the
+machine's klayout module. It prints one count per rule, exits with 1 when
+a count is not zero, and exits with 2 when the file is missing or unreadable,
+when the top cell is missing or ambiguous, or when no layer it reads holds a
+shape. In two cases it flags what the kit's KLayout deck lets pass. An N+
+area fails LU.b when any part of it lies more than 20 um from a substrate
+tie, measured as a true distance, and two wide lines facing each other
+across a short space are flagged, not only a wide line beside a narrow one.
 
 ## 4 Documents
 
