@@ -8,7 +8,7 @@
 
 * input diode, tail replica at 10 uA
 xin     vbp_tail vbp_tail vdd   vdd  sg13_hv_pmos w=18u l=1u ng=2    $ same unit as the amplifier tail
-xconn   vbp_tail amp_en_b iref  vdd  sg13_hv_pmos w=4u l=0.5u ng=1   $ series switch, 10 uA at under 20 mV
+xconn   vbp_tail amp_en_b iref  vdd  sg13_hv_pmos w=4u l=0.5u ng=1   $ series switch, 23 mV at 10 uA
 
 * vbn_sink, 5 uA, cascoded replica of the folding sinks
 xsrc_a  vbn_sink vbp_tail vdd   vdd  sg13_hv_pmos w=9u l=1u ng=1     $ half a tail unit

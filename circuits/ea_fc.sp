@@ -12,7 +12,7 @@ xtail1  tail     vbp_tail vdd   vdd  sg13_hv_pmos w=18u l=1u ng=2    $ gm/Id 9, 
 xtail2  tail     vbp_tail vdd   vdd  sg13_hv_pmos w=18u l=1u ng=2    $ unit repeated for 1:2 with the bias input
 
 * input pair
-xin_p   comp     inp      tail  tail sg13_hv_pmos w=40u l=1u ng=4    $ gm/Id 11 at 10 uA, 40 um2 for 3 mV 3-sigma
+xin_p   comp     inp      tail  tail sg13_hv_pmos w=40u l=1u ng=4    $ gm/Id 12 at 10 uA, 40 um2 for 3 mV 3-sigma
 xin_n   fold_l   inn      tail  tail sg13_hv_pmos w=40u l=1u ng=4    $ bulk on source keeps Vsg low for fold headroom
 
 * folding sinks, 10 uA units
@@ -40,7 +40,7 @@ xshd_r2 out      vbp_cas  shield_r vss sg13_hv_nmos w=20u l=0.5u ng=2
 xmir_l  mid_l    diode    vdd   vdd  sg13_hv_pmos w=40u l=1u ng=4    $ gm/Id 12, low Vdsat for the gate near vdd at ff no load
 xmir_r1 mid_r    diode    vdd   vdd  sg13_hv_pmos w=40u l=1u ng=4
 xmir_r2 mid_r    diode    vdd   vdd  sg13_hv_pmos w=40u l=1u ng=4
-xpc_l   diode    vbp_cas  mid_l vdd  sg13_hv_pmos w=80u l=1u ng=8    $ gm/Id 13: low Vdsat, the gate sits 0.53 V below vdd at ff no load
+xpc_l   diode    vbp_cas  mid_l vdd  sg13_hv_pmos w=80u l=1u ng=8    $ gm/Id 15: low Vdsat, the gate sits 0.52 V below vdd at ff no load
 xpc_r1  out      vbp_cas  mid_r vdd  sg13_hv_pmos w=80u l=1u ng=8
 xpc_r2  out      vbp_cas  mid_r vdd  sg13_hv_pmos w=80u l=1u ng=8
 

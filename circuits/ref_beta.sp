@@ -12,7 +12,7 @@ xmirror_p  vbn   vbp        vdd   vdd  sg13_hv_pmos w=32u  l=2u   ng=4   $ gm/Id
 xdiode_p   vbp   vbp        vdd   vdd  sg13_hv_pmos w=32u  l=2u   ng=4   $ matches xmirror_p
 
 * output sink
-xout       iref  vbn        vss   vss  sg13_hv_nmos w=25u  l=4u   ng=5   $ copy of xdiode_n, L=4u for 1.6 %/V
+xout       iref  vbn        vss   vss  sg13_hv_nmos w=25u  l=4u   ng=5   $ copy of xdiode_n, L=4u for 1.8 %/V
 
 * start-up
 * arm is pulled low in power-down and holds there until the loop's own
