@@ -57,3 +57,31 @@ the block in a scratch deck that was not kept. A fixed figure comes from
 7. **Wake bench load.** An ideal 1 mA sink pulled vout to -0.9 V through the
    discharge switch before release and lengthened the wake. The bench load
    now needs 100 mV of headroom, like the front end it stands for.
+
+8. **Amplifier gain at fast-hot, no load, again.** ea_ol gave 62.4 dB at
+   ff_3v6_85 and 60.6 dB at fast MOS with wcs passives (3.6 V, 85 C, run
+   from ``review/crossings.toml``). A hand AC run of the ea_ol deck at
+   ff_3v6_85 put the output resistance at 6.7 MOhm at no load against
+   52 MOhm at 5 mA, and the pMOS side carried only 8% of an injected
+   current. The output nMOS cascode had 2.6 V across it, and its avalanche
+   current (15 nA, rising steeply with Vds) loaded the output. Longer
+   cascodes gained only 1 dB. A drain shield above each nMOS cascode, gated
+   from vbp_cas, now takes most of that voltage: 82.4 dB at ff_3v6_85.
+
+9. **Amplifier gain at slow MOS, 3.0 V, 85 C, 5 mA.** With the shields the
+   gate sat at 0.69 V at 5 mA and the nMOS cascode had 0.24 V, so the gain
+   was 62.4 dB (63.6 dB without the shields). A lower vbn_cas bought 3 dB
+   there but pushed the folding sinks toward triode at other corners. The
+   pass device went from 80 to 100 um, which lifts the 5 mA gate to 0.91 V:
+   74.6 dB there, the lowest over the three corners and nine crossings. The
+   wider device lowered the loop's gain margin at 5 mA to 10.3 dB, and the
+   gate damping moved from 10 kOhm and 1 pF to 8.4 kOhm and 1.25 pF: 11.9 dB
+   and 65.3 degrees at worst over the three corners.
+
+10. **comp below ground at power-down.** In the ipd bench, the vout
+    discharge pulled comp to -0.51 V at tt_3v3_27 and -0.59 V at
+    ss_3v0_m40 through Cc while the sinks were parked, and fold_l followed
+    to -0.46 V through the pair. Those n+ junctions then inject into the
+    substrate next to the receiver at every power-down. Two nMOS holds
+    driven by amp_en_b now clamp comp and fold_l to vss: -0.019 V and
+    -0.030 V at worst over the three corners.
