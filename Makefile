@@ -10,7 +10,7 @@ PYTHON  ?= python3
 
 GMID_DECKS := gmid_nmos gmid_pmos pass_ff85 pass_ss_m40 pass_tt27
 
-.PHONY: all rtl gmid sim test signoff
+.PHONY: all rtl gmid sim corners test signoff
 
 all: rtl
 
@@ -47,6 +47,19 @@ sim: rtl
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || \
 	  { echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
 	signoff sim $(CONFIG) wake --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Review corners, outside CI
+# ---------------------------------------------------------------------------
+
+REVIEW          := review/crossings.toml
+REVIEW_BENCHES  := dc_out iq ipd wake loop psrr ea_ol ref_start powerup
+REVIEW_CORNERS  := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(LIMITS) $(REVIEW) | grep -E '^(tt|ss|ff|sf|fs)_' | paste -sd, -)
+
+corners: rtl
+	signoff sim $(REVIEW) $(REVIEW_BENCHES) --corner $(REVIEW_CORNERS) --samples 0 -j 4 --out build/corners
+	$(PYTHON) scripts/corner_table.py build/corners/spec/values.csv $(REVIEW) --corners $(REVIEW_CORNERS) \
+	  | tee build/corners/table.rst
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
