@@ -18,107 +18,118 @@ LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg
 # A device named k times in ROWS is drawn as k equal units of w/k and ng/k.
 
 DEVICES = {
-    # name       type  w      l     ng  drain       gate        source   bulk
-    "xtail1":   ("p",  18.0,  1.0,  2,  "tail",     "vbp_tail", "vdd",   "vdd"),
-    "xtail2":   ("p",  18.0,  1.0,  2,  "tail",     "vbp_tail", "vdd",   "vdd"),
-    "xin_p":    ("p",  40.0,  1.0,  4,  "comp",     "inp",      "tail",  "tail"),
-    "xin_n":    ("p",  40.0,  1.0,  4,  "fold_l",   "inn",      "tail",  "tail"),
-    "xsink_l1": ("n",  22.0,  4.0,  4,  "fold_l",   "vbn_sink", "vss",   "vss"),
-    "xsink_l2": ("n",  22.0,  4.0,  4,  "fold_l",   "vbn_sink", "vss",   "vss"),
-    "xsink_r1": ("n",  22.0,  4.0,  4,  "comp",     "vbn_sink", "vss",   "vss"),
-    "xsink_r2": ("n",  22.0,  4.0,  4,  "comp",     "vbn_sink", "vss",   "vss"),
-    "xsink_r3": ("n",  22.0,  4.0,  4,  "comp",     "vbn_sink", "vss",   "vss"),
-    "xcas_l":   ("n",   6.5,  1.0,  1,  "shield_l", "vbn_cas",  "fold_l", "vss"),
-    "xcas_r1":  ("n",   6.5,  1.0,  1,  "shield_r", "vbn_cas",  "comp",  "vss"),
-    "xcas_r2":  ("n",   6.5,  1.0,  1,  "shield_r", "vbn_cas",  "comp",  "vss"),
+    # name       type  w      l     ng  drain       gate        source      bulk
+    "xtail1":   ("p",  18.0,  1.0,  2,  "tail",     "vbp_tail", "vdd",      "vdd"),
+    "xtail2":   ("p",  18.0,  1.0,  2,  "tail",     "vbp_tail", "vdd",      "vdd"),
+    "xin_p":    ("p",  40.0,  1.0,  4,  "comp",     "inp",      "tail",     "tail"),
+    "xin_n":    ("p",  40.0,  1.0,  4,  "fold_l",   "inn",      "tail",     "tail"),
+    "xsink_l1": ("n",  22.0,  4.0,  4,  "fold_l",   "vbn_sink", "vss",      "vss"),
+    "xsink_l2": ("n",  22.0,  4.0,  4,  "fold_l",   "vbn_sink", "vss",      "vss"),
+    "xsink_r1": ("n",  22.0,  4.0,  4,  "comp",     "vbn_sink", "vss",      "vss"),
+    "xsink_r2": ("n",  22.0,  4.0,  4,  "comp",     "vbn_sink", "vss",      "vss"),
+    "xsink_r3": ("n",  22.0,  4.0,  4,  "comp",     "vbn_sink", "vss",      "vss"),
+    "xcas_l":   ("n",   6.5,  1.0,  1,  "shield_l", "vbn_cas",  "fold_l",   "vss"),
+    "xcas_r1":  ("n",   6.5,  1.0,  1,  "shield_r", "vbn_cas",  "comp",     "vss"),
+    "xcas_r2":  ("n",   6.5,  1.0,  1,  "shield_r", "vbn_cas",  "comp",     "vss"),
     "xshd_l":   ("n",  20.0,  0.5,  2,  "diode",    "vbp_cas",  "shield_l", "vss"),
     "xshd_r1":  ("n",  20.0,  0.5,  2,  "out",      "vbp_cas",  "shield_r", "vss"),
     "xshd_r2":  ("n",  20.0,  0.5,  2,  "out",      "vbp_cas",  "shield_r", "vss"),
-    "xmir_l":   ("p",  40.0,  1.0,  4,  "mid_l",    "diode",    "vdd",   "vdd"),
-    "xmir_r1":  ("p",  40.0,  1.0,  4,  "mid_r",    "diode",    "vdd",   "vdd"),
-    "xmir_r2":  ("p",  40.0,  1.0,  4,  "mid_r",    "diode",    "vdd",   "vdd"),
-    "xpc_l":    ("p",  80.0,  1.0,  8,  "diode",    "vbp_cas",  "mid_l", "vdd"),
-    "xpc_r1":   ("p",  80.0,  1.0,  8,  "out",      "vbp_cas",  "mid_r", "vdd"),
-    "xpc_r2":   ("p",  80.0,  1.0,  8,  "out",      "vbp_cas",  "mid_r", "vdd"),
-    "xhold_c":  ("n",   8.0,  0.5,  2,  "comp",     "amp_en_b", "vss",   "vss"),
-    "xhold_f":  ("n",   2.0,  0.5,  1,  "fold_l",   "amp_en_b", "vss",   "vss"),
-    "xin":      ("p",  18.0,  1.0,  2,  "vbp_tail", "vbp_tail", "vdd",   "vdd"),
-    "xconn":    ("p",   4.0,  0.5,  1,  "vbp_tail", "amp_en_b", "iref",  "vdd"),
-    "xsrc_a":   ("p",   9.0,  1.0,  1,  "vbn_sink", "vbp_tail", "vdd",   "vdd"),
-    "xrc_a":    ("n",   3.25, 1.0,  1,  "vbn_sink", "vbn_cas",  "rep_a", "vss"),
-    "xrs_a":    ("n",  11.0,  4.0,  2,  "rep_a",    "vbn_sink", "vss",   "vss"),
-    "xsrc_b":   ("p",   4.5,  1.0,  1,  "vbn_cas",  "vbp_tail", "vdd",   "vdd"),
-    "xdio_b":   ("n",   1.0,  8.0,  1,  "vbn_cas",  "vbn_cas",  "vss",   "vss"),
-    "xsnk_c":   ("n",   5.5,  4.0,  1,  "vbp_cas",  "vbn_sink", "vss",   "vss"),
-    "xdio_c":   ("p",  20.0,  1.0,  2,  "vbp_cas",  "vbp_cas",  "rep_c", "vdd"),
-    "xrm_c":    ("p",   1.5,  1.0,  1,  "rep_c",    "vbp_cas",  "vdd",   "vdd"),
-    "xpark1":   ("p",   1.0,  0.5,  1,  "vbp_tail", "amp_en",   "vdd",   "vdd"),
-    "xpark2":   ("p",   1.0,  0.5,  1,  "vbp_cas",  "amp_en",   "vdd",   "vdd"),
-    "xpark3":   ("n",   1.0,  0.5,  1,  "vbn_sink", "amp_en_b", "vss",   "vss"),
-    "xpark4":   ("n",   1.0,  0.5,  1,  "vbn_cas",  "amp_en_b", "vss",   "vss"),
+    "xmir_l":   ("p",  40.0,  1.0,  4,  "mid_l",    "diode",    "vdd",      "vdd"),
+    "xmir_r1":  ("p",  40.0,  1.0,  4,  "mid_r",    "diode",    "vdd",      "vdd"),
+    "xmir_r2":  ("p",  40.0,  1.0,  4,  "mid_r",    "diode",    "vdd",      "vdd"),
+    "xpc_l":    ("p",  80.0,  1.0,  8,  "diode",    "vbp_cas",  "mid_l",    "vdd"),
+    "xpc_r1":   ("p",  80.0,  1.0,  8,  "out",      "vbp_cas",  "mid_r",    "vdd"),
+    "xpc_r2":   ("p",  80.0,  1.0,  8,  "out",      "vbp_cas",  "mid_r",    "vdd"),
+    "xhold_c":  ("n",   8.0,  0.5,  2,  "comp",     "amp_en_b", "vss",      "vss"),
+    "xhold_f":  ("n",   2.0,  0.5,  1,  "fold_l",   "amp_en_b", "vss",      "vss"),
+    "xin":      ("p",  18.0,  1.0,  2,  "vbp_tail", "vbp_tail", "vdd",      "vdd"),
+    "xconn":    ("p",   4.0,  0.5,  1,  "vbp_tail", "amp_en_b", "iref",     "vdd"),
+    "xsrc_a":   ("p",   9.0,  1.0,  1,  "vbn_sink", "vbp_tail", "vdd",      "vdd"),
+    "xrc_a":    ("n",  3.25,  1.0,  1,  "vbn_sink", "vbn_cas",  "rep_a",    "vss"),
+    "xrs_a":    ("n",  11.0,  4.0,  2,  "rep_a",    "vbn_sink", "vss",      "vss"),
+    "xsrc_b":   ("p",   4.5,  1.0,  1,  "vbn_cas",  "vbp_tail", "vdd",      "vdd"),
+    "xdio_b":   ("n",   1.0,  8.0,  1,  "vbn_cas",  "vbn_cas",  "vss",      "vss"),
+    "xsnk_c":   ("n",   5.5,  4.0,  1,  "vbp_cas",  "vbn_sink", "vss",      "vss"),
+    "xdio_c":   ("p",  20.0,  1.0,  2,  "vbp_cas",  "vbp_cas",  "rep_c",    "vdd"),
+    "xrm_c":    ("p",   1.5,  1.0,  1,  "rep_c",    "vbp_cas",  "vdd",      "vdd"),
+    "xpark1":   ("p",   1.0,  0.5,  1,  "vbp_tail", "amp_en",   "vdd",      "vdd"),
+    "xpark2":   ("p",   1.0,  0.5,  1,  "vbp_cas",  "amp_en",   "vdd",      "vdd"),
+    "xpark3":   ("n",   1.0,  0.5,  1,  "vbn_sink", "amp_en_b", "vss",      "vss"),
+    "xpark4":   ("n",   1.0,  0.5,  1,  "vbn_cas",  "amp_en_b", "vss",      "vss"),
 }
 
 # ---------------------------------------------------------------------------
-# Rows, bottom to top
+# Regions and rows
 # ---------------------------------------------------------------------------
+# Each region has its own ring of ties on its rail. The sinks run the full
+# width at the bottom, and the other regions stand in two columns above them,
+# stacked in the order of ROWS.
+
+REGIONS = {
+    # name        rail    column
+    "sinks":     ("vss",  "full"),
+    "cascodes":  ("vss",  "left"),
+    "pair":      ("tail", "left"),
+    "pmos":      ("vdd",  "right"),
+}
+
 # "~name" is a dummy of two fingers shaped like name's, tied to the region's
 # rail. Tracks are Metal2 levels over the fingers (upper) and below the gate
 # contacts (lower); level 0 of the lower ones lies on the gate contact bar.
 
 ROWS = [
-    # name         region  units
-    ("sinks",      "nmos", "xrs_a ~xsink_r1 xsink_r1 xsink_l1 xsink_r2 xsink_l2 xsink_r3 ~xsink_r1 xsnk_c",
+    # name         region      units
+    ("sinks",      "sinks",    "xrs_a ~xsink_r1 xsink_r1 xsink_l1 xsink_r2 xsink_l2 xsink_r3 ~xsink_r1 xsnk_c",
                    {"vss": 0, "comp": 1, "fold_l": 2, "rep_a": 3, "vbp_cas": 3},
                    {"vbn_sink": 0}),
-    ("cascodes",   "nmos", "xrc_a ~xcas_l xcas_r1 xcas_l xcas_r2 ~xcas_l xhold_f xhold_c xpark3 xpark4 xdio_b",
-                   {"vss": 0, "vbn_sink": 1, "vbn_cas": 1, "fold_l": 2, "rep_a": 2, "comp": 3, "shield_r": 4,
-                    "shield_l": 5},
+    ("cascodes",   "cascodes", "xrc_a ~xcas_l xcas_r1 xcas_l xcas_r2 ~xcas_l xhold_f xhold_c xpark3",
+                   {"vss": 0, "vbn_sink": 1, "fold_l": 2, "rep_a": 2, "comp": 3, "shield_r": 4, "shield_l": 5},
                    {"vbn_cas": 0, "amp_en_b": 1}),
-    ("shields",    "nmos", "~xshd_l xshd_r1 xshd_l xshd_r2 ~xshd_l",
-                   {"vss": 0, "shield_l": 1, "shield_r": 2, "out": 3, "diode": 4},
-                   {"vbp_cas": 0}),
-    ("pair_a",     "pair", "~xin_p xin_p xin_n ~xin_p",
+    ("shields",    "cascodes", "~xshd_l xshd_r1 xshd_l xshd_r2 ~xshd_l xpark4 xdio_b",
+                   {"vss": 0, "shield_l": 1, "vbn_cas": 1, "shield_r": 2, "out": 3, "diode": 4},
+                   {"vbp_cas": 0, "amp_en_b": 1}),
+    ("pair_a",     "pair",     "~xin_p xin_p xin_n ~xin_p",
                    {"tail": 0, "comp": 1, "fold_l": 2},
                    {"inp": 0, "inn": 1}),
-    ("pair_b",     "pair", "~xin_p xin_n xin_p ~xin_p",
+    ("pair_b",     "pair",     "~xin_p xin_n xin_p ~xin_p",
                    {"tail": 0, "comp": 1, "fold_l": 2},
                    {"inp": 0, "inn": 1}),
-    ("cascodes_p", "pmos", "~xpc_l xpc_r1 xpc_l xpc_r2 xpc_r2 xpc_l xpc_r1 ~xpc_l xdio_c",
+    ("cascodes_p", "pmos",     "xdio_c ~xpc_l xpc_r1 xpc_l xpc_r2 xpc_r2 xpc_l xpc_r1 ~xpc_l",
                    {"vdd": 0, "mid_r": 1, "mid_l": 2, "out": 3, "diode": 4, "rep_c": 5},
                    {"vbp_cas": 0}),
-    ("mirror",     "pmos", "~xmir_l xmir_r1 xmir_l xmir_r2 xmir_r2 xmir_l xmir_r1 ~xmir_l xrm_c xpark2",
-                   {"vdd": 0, "mid_r": 1, "mid_l": 2, "rep_c": 1, "vbp_cas": 1},
+    ("mirror",     "pmos",     "xpark2 xrm_c ~xmir_l xmir_r1 xmir_l xmir_r2 xmir_r2 xmir_l xmir_r1 ~xmir_l",
+                   {"vdd": 0, "vbp_cas": 1, "rep_c": 1, "mid_r": 1, "mid_l": 2},
                    {"diode": 0, "vbp_cas": 1, "amp_en": 2}),
-    ("tails",      "pmos", "~xtail1 xsrc_a xtail1 xin xtail2 xsrc_b ~xtail1 xconn xpark1",
+    ("tails",      "pmos",     "~xtail1 xsrc_a xtail1 xin xtail2 xsrc_b ~xtail1 xconn xpark1",
                    {"vdd": 0, "tail": 1, "vbp_tail": 1, "vbn_sink": 2, "vbn_cas": 3, "iref": 4},
-                   {"vbp_tail": 1}),
+                   {"vbp_tail": 1, "amp_en_b": 2}),
 ]
 
-# rail of each region, tied through its ring
-REGIONS = {"nmos": "vss", "pair": "tail", "pmos": "vdd"}
-
-# Metal3 trunk of each net: um from the centre line, or (device, terminal, um)
+# Metal3 trunk of each net: (region, um from its centre line), (device,
+# terminal, um from that terminal) or ("gap", slot). A net in a gap slot has a
+# trunk on each side of the gap between the columns, so that no track crosses
+# the gap, and a Metal4 bridge joins the two.
 TRUNKS = {
-    "inp":      -0.4,
-    "inn":       0.4,
-    "comp":     -1.2,
-    "fold_l":    1.2,
-    "out":      -2.0,
-    "diode":     2.0,
-    "tail":     -2.8,
-    "mid_l":     2.8,
-    "mid_r":    -3.6,
-    "shield_l":  4.4,
-    "shield_r": -4.4,
-    "rep_a":    ("xrs_a",  "d", 0.0),
-    "rep_c":    ("xrm_c",  "d", 0.0),
-    "vbp_cas":  ("xpark2", "d", 0.0),
-    "vbn_sink": ("xpark3", "d", 0.0),
-    "vbn_cas":  ("xpark4", "d", 0.0),
-    "vbp_tail": ("xconn",  "d", 0.4),
+    "inp":      ("pair",     -0.4),
+    "inn":      ("pair",      0.4),
+    "comp":     ("pair",     -1.2),
+    "fold_l":   ("pair",      1.2),
+    "shield_r": ("cascodes", -6.0),
+    "shield_l": ("cascodes", -6.8),
+    "mid_r":    ("pmos",     -1.2),
+    "mid_l":    ("pmos",      1.2),
+    "tail":     ("gap",      0),
+    "out":      ("gap",      1),
+    "diode":    ("gap",      2),
+    "vbp_cas":  ("gap",      3),
+    "vbn_sink": ("gap",      4),
+    "vbn_cas":  ("gap",      5),
+    "amp_en_b": ("gap",      6),
+    "rep_a":    ("xrc_a",  "s",  0.0),
+    "rep_c":    ("xrm_c",  "d",  0.0),
+    "vbp_tail": ("xconn",  "d",  0.4),
     "iref":     ("xconn",  "s", -0.3),
-    "amp_en_b": ("xconn",  "g", 0.0),
-    "amp_en":   ("xpark1", "g", 0.0),
+    "amp_en":   ("xpark1", "g",  0.0),
 }
 
 # signal ports run up to the top edge on their trunks
@@ -138,13 +149,15 @@ UPPER0     = 0.25    # centre of the first upper track above the active
 BAR_LO     = -0.62   # gate contact bar, below the active
 BAR_HI     = -0.32
 ROW_GAP    = 0.50
-REGION_GAP = {"pair": 1.00, "pmos": 3.80}   # NWell to ptap; nBuLay to nBuLay (NBL.c)
+REGION_GAP = 1.00    # NWell to ptap
+WELL_GAP   = 3.80    # between wells on different nets, for nBuLay (NBL.c)
+COLUMN_GAP = 6.00    # holds the trunks that cross between columns
 VIA        = 0.19
 CONT       = 0.16
 
 L = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
     "m1_pin": (8, 2), "m1_text": (8, 25), "m3_pin": (30, 2), "m3_text": (30, 25),
 }
 
@@ -198,10 +211,10 @@ class Unit:
         kind, w, l, ng, drain, gate, source, bulk = DEVICES[name]
         if token.startswith("~"):
             self.name, self.ng, self.w = None, 2, 2 * w / ng
-            drain = gate = source = REGIONS[region]
+            drain = gate = source = REGIONS[region][0]
         else:
             count = sum(row[2].split().count(name) for row in ROWS)
-            if ng % count or bulk != ("vss" if kind == "n" else REGIONS[region]):
+            if ng % count or bulk != ("vss" if kind == "n" else REGIONS[region][0]):
                 raise SystemExit(f"{name}: {count} units of ng={ng} or bulk {bulk} in region {region}")
             self.name, self.ng, self.w = name, ng // count, w / count
         self.kind, self.l, self.gate = kind, l, gate
@@ -228,36 +241,66 @@ rows = []
 for name, region, tokens, upper, lower in ROWS:
     units = [Unit(token, region) for token in tokens.split()]
     depth = -BAR_LO + 0.15 + PITCH * max(lower.values(), default=0) + 0.05
+    width = sum(u.width for u in units) + GAP * (len(units) - 1)
     rows.append(dict(name=name, region=region, units=units, upper=upper, lower=lower, depth=depth,
-                     height=max(u.height for u in units)))
+                     width=width, height=max(u.height for u in units)))
 
 # ---------------------------------------------------------------------------
 # Placement
 # ---------------------------------------------------------------------------
-# Every row is centred on x = 0 and sits on its active bottom edge.
+# Rows are stacked inside their region, centred on its centre line, each on
+# its active bottom edge. The ring's outer bottom edge is local y = 0.
 
-regions = []
-y = 0.0
+regions = {}
 for row in rows:
-    if not regions or regions[-1]["name"] != row["region"]:
-        if regions:
-            y = regions[-1]["box"][3] + TIE + REGION_GAP[row["region"]]
-        regions.append(dict(name=row["region"], rows=[], box=[0, y + TIE, 0, 0]))
-        y += TIE + CLEAR + row["depth"]
-    else:
-        y += ROW_GAP + row["depth"]
-    region = regions[-1]
+    region = regions.setdefault(row["region"], dict(name=row["region"], rail=REGIONS[row["region"]][0],
+                                                    column=REGIONS[row["region"]][1], rows=[], top=TIE))
+    region["top"] += (ROW_GAP if region["rows"] else CLEAR) + row["depth"]
+    row["local_y"] = region["top"] = snap(region["top"])
+    region["top"] += row["height"]
     region["rows"].append(row)
-    row["y"] = y = snap(y)
-    width = sum(u.width for u in row["units"]) + GAP * (len(row["units"]) - 1)
-    x = -width / 2
+
+for region in regions.values():
+    half = snap(max(row["width"] for row in region["rows"]) / 2 + CLEAR)
+    region["inner"] = (-half, TIE, half, snap(region["top"] + CLEAR))
+    region["size"] = (2 * (half + CORNER + TIE), region["inner"][3] + TIE)
+
+
+def spacing(below, above):
+    wells = {below["rail"], above["rail"]} - {"vss"}
+    return WELL_GAP if len(wells) == 2 else REGION_GAP
+
+
+def column(name):
+    return [region for region in regions.values() if region["column"] == name]
+
+
+width = {name: max(region["size"][0] for region in column(name)) for name in ("left", "right")}
+total = width["left"] + COLUMN_GAP + width["right"]
+centre = {"full": 0.0, "left": snap(-total / 2 + width["left"] / 2), "right": snap(total / 2 - width["right"] / 2)}
+gap_x = snap(-total / 2 + width["left"] + COLUMN_GAP / 2)
+
+base = 0.0
+for region in column("full"):
+    region["origin"] = (0.0, base)
+    base += region["size"][1]
+for name in ("left", "right"):
+    y, last = base, column("full")[-1]
+    for region in column(name):
+        y += spacing(last, region)
+        region["origin"] = (centre[name], snap(y))
+        y += region["size"][1]
+        last = region
+if any(spacing(a, b) > COLUMN_GAP for a in column("left") for b in column("right")):
+    raise SystemExit("the column gap is narrower than the well spacing")
+
+for row in rows:
+    dx, dy = regions[row["region"]]["origin"]
+    row["y"] = snap(dy + row["local_y"])
+    x = dx - row["width"] / 2
     for unit in row["units"]:
-        unit.place(snap(x), snap(y))
+        unit.place(snap(x), row["y"])
         x += unit.width + GAP
-    left, right = -width / 2 - CLEAR, width / 2 + CLEAR
-    region["box"] = [min(region["box"][0], left), region["box"][1], max(region["box"][2], right),
-                     y + row["height"] + CLEAR]
-    y += row["height"]
 
 first = {}
 for row in rows:
@@ -265,18 +308,23 @@ for row in rows:
         if unit.name:
             first.setdefault(unit.name, unit)
 
-trunk_x = {}
+trunk_x = {}        # net -> x on the left and on the right of the gap
 for net, where in TRUNKS.items():
-    trunk_x[net] = where if isinstance(where, float) else first[where[0]].anchor(where[1]) + where[2]
+    if where[0] == "gap":
+        trunk_x[net] = (snap(gap_x - 0.4 - 0.8 * where[1]), snap(gap_x + 0.4 + 0.8 * where[1]))
+    elif len(where) == 3:
+        trunk_x[net] = (snap(first[where[0]].anchor(where[1]) + where[2]),) * 2
+    else:
+        trunk_x[net] = (snap(regions[where[0]]["origin"][0] + where[1]),) * 2
 
 # ---------------------------------------------------------------------------
 # Rings and wells
 # ---------------------------------------------------------------------------
 
-rail_x = {}
-for region in regions:
-    x0, y0, x1, y1 = region["box"] = [snap(v) for v in region["box"]]
-    tie = "ptap1" if region["name"] == "nmos" else "ntap1"
+for region in regions.values():
+    dx, dy = region["origin"]
+    x0, y0, x1, y1 = [snap(v + d) for v, d in zip(region["inner"], (dx, dy, dx, dy))]
+    tie = "ptap1" if region["rail"] == "vss" else "ntap1"
     horizontal = pcell(tie, w=x1 - x0, l=TIE)
     vertical = pcell(tie, w=TIE, l=y1 - y0 + 2 * TIE)
     place(horizontal[0], x0, y0 - TIE)
@@ -295,21 +343,31 @@ for region in regions:
     region["outer"] = (x0 - CORNER - TIE, y0 - TIE, x1 + CORNER + TIE, y1 + TIE)
     inner = (x0 + 0.4, y0 + 0.4, x1 - 0.4, y1 - 0.4)
     box("tgo", *inner)
-    if region["name"] != "nmos":
+    if region["rail"] != "vss":
         box("psd", *inner)
         ox0, oy0, ox1, oy1 = region["outer"]
         box("nwell", ox0 - 0.62, oy0 - 0.62, ox1 + 0.62, oy1 + 0.62)
     for row in region["rows"]:
         row["rail_x"] = region["rail_x"]
 
-top_y = regions[-1]["outer"][3]
+# regions on one rail, one above the other, are strapped in Metal1 across the
+# gap, because a join through the substrate alone does not count as a wire
+for below in regions.values():
+    for above in regions.values():
+        x0, x1 = max(below["outer"][0], above["outer"][0]), min(below["outer"][2], above["outer"][2])
+        gap = above["outer"][1] - below["outer"][3]
+        if below["rail"] == above["rail"] and 0 < gap <= REGION_GAP and x1 > x0:
+            box("m1", x0 + 1.0, below["outer"][3] - 0.5, x1 - 1.0, above["outer"][1] + 0.5)
+
+top_y = max(region["outer"][3] for region in regions.values())
 
 # ---------------------------------------------------------------------------
 # Gates, strips and tracks
 # ---------------------------------------------------------------------------
 
 tracks = {}        # (row, net, upper) -> [y, xs]
-trunk_y = {net: [] for net in TRUNKS}
+segments = {}      # (net, x) -> ys of a trunk
+pads = []          # (row, x) of gate via stacks, on lower level 0
 
 
 def via1(x, y):
@@ -324,11 +382,14 @@ def via2(x, y):
 for index, row in enumerate(rows):
     base, upper, lower = row["y"], row["upper"], row["lower"]
     bar_y = base + (BAR_LO + BAR_HI) / 2
+    side = 1 if regions[row["region"]]["column"] == "right" else 0
+    trunk = {net: x[side] for net, x in trunk_x.items()}
+    row["trunk"] = trunk
     for net, level in upper.items():
         tracks[(index, net, True)] = [base + UPPER0 + PITCH * level, []]
     for net, level in lower.items():
         tracks[(index, net, False)] = [bar_y - PITCH * level, []]
-    rail = tracks.get((index, REGIONS[row["region"]], True))
+    rail = tracks.get((index, REGIONS[row["region"]][0], True))
     if rail:
         via1(row["rail_x"], rail[0])
         rail[1].append(row["rail_x"])
@@ -347,7 +408,7 @@ for index, row in enumerate(rows):
             box("m1", sx - 0.08, bar_y, sx + 0.08, base)
 
         gate_track = tracks.get((index, unit.gate, False))
-        bar_tied = bool(gate_track) or unit.gate in trunk_x and x0 + 0.2 <= trunk_x[unit.gate] <= x1 - 0.2
+        bar_tied = bool(gate_track) or unit.gate in trunk and x0 + 0.2 <= trunk[unit.gate] <= x1 - 0.2
         if gate_track:
             gx = (x0 + x1) / 2
             if gate_track[0] < bar_y:
@@ -355,10 +416,12 @@ for index, row in enumerate(rows):
             via1(gx, gate_track[0])
             gate_track[1].append(gx)
         elif bar_tied:
-            square("m2", trunk_x[unit.gate], bar_y, 0.38)
-            via1(trunk_x[unit.gate], bar_y)
-            via2(trunk_x[unit.gate], bar_y)
-            trunk_y[unit.gate].append(bar_y)
+            x = trunk[unit.gate]
+            square("m2", x, bar_y, 0.38)
+            via1(x, bar_y)
+            via2(x, bar_y)
+            segments.setdefault((unit.gate, x), []).append(bar_y)
+            pads.append((index, x))
         elif not jumpers:
             raise SystemExit(f"{row['name']}: gate {unit.gate} of {unit.name} has no connection")
 
@@ -374,30 +437,58 @@ for index, row in enumerate(rows):
             via1(sx, track[0])
             track[1].append(sx)
 
+spans = {}         # (row, upper, y) -> [(x0, x1, net)]
 for (index, net, upper), (y, xs) in tracks.items():
     if net in trunk_x:
-        xs.append(trunk_x[net])
-        via2(trunk_x[net], y)
-        trunk_y[net].append(y)
+        x = rows[index]["trunk"][net]
+        xs.append(x)
+        via2(x, y)
+        segments.setdefault((net, x), []).append(y)
     if not xs:
         raise SystemExit(f"{rows[index]['name']}: track {net} is unused")
-    box("m2", min(xs) - 0.2, y - TRACK / 2, max(max(xs) + 0.2, min(xs) + 0.4), y + TRACK / 2)
+    x0, x1 = min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.4)
+    box("m2", x0, y - TRACK / 2, x1, y + TRACK / 2)
+    spans.setdefault((index, upper, y), []).append((x0, x1, net))
+for index, x in pads:
+    key = (index, False, rows[index]["y"] + (BAR_LO + BAR_HI) / 2)
+    spans.setdefault(key, []).append((x - 0.19, x + 0.19, "pad"))
+
+# two tracks on one level of a row must stay apart
+for (index, upper, y), level in spans.items():
+    level.sort()
+    for (_, end, net), (start, _, other) in zip(level, level[1:]):
+        if start < end + 0.21:
+            raise SystemExit(f"{rows[index]['name']}: {net} and {other} overlap on one level")
 
 # ---------------------------------------------------------------------------
-# Trunks and ports
+# Trunks, bridges and ports
 # ---------------------------------------------------------------------------
 
-for net, x in trunk_x.items():
-    ys = trunk_y[net] + ([top_y] if net in PORTS else [])
+bridges = sorted([max(min(segments[(net, x)]) for x in trunk_x[net]), net] for net in trunk_x
+                 if all((net, x) in segments for x in trunk_x[net]) and trunk_x[net][0] != trunk_x[net][1])
+level = None
+for bridge in bridges:
+    y, net = bridge
+    y = level = y if level is None else max(y, level + 0.8)
+    left, right = trunk_x[net]
+    box("m4", left - 0.2, y - TRACK / 2, right + 0.2, y + TRACK / 2)
+    for x in (left, right):
+        square("via3", x, y, VIA)
+        segments[(net, x)].append(y)
+
+for net in PORTS:
+    x = max(x for n, x in segments if n == net)
+    segments[(net, x)].append(top_y)
+    box("m3_pin", x - TRACK / 2, top_y - 1.0, x + TRACK / 2, top_y)
+    top.shapes(layers["m3_text"]).insert(pya.DText(net, x, top_y - 0.5))
+
+for (net, x), ys in segments.items():
     if len(ys) < 2:
         raise SystemExit(f"trunk {net} joins nothing")
-    y0, y1 = min(ys) - 0.2, max(ys) + (0.0 if net in PORTS else 0.2)
+    y0, y1 = min(ys) - 0.2, max(ys) + (0.0 if max(ys) == top_y else 0.2)
+    y1 = max(y1, y0 + 0.6)
     box("m3", x - TRACK / 2, y0, x + TRACK / 2, y1)
-    if net in PORTS:
-        box("m3_pin", x - TRACK / 2, y1 - 1.0, x + TRACK / 2, y1)
-        top.shapes(layers["m3_text"]).insert(pya.DText(net, x, y1 - 0.5))
-
-for net, region in (("vss", regions[0]), ("vdd", regions[-1])):
+for net, region in (("vss", regions["sinks"]), ("vdd", regions["pmos"])):
     x0, y0, x1, y1 = region["outer"]
     pin_y = y0 + TIE / 2 if net == "vss" else y1 - TIE / 2
     box("m1_pin", (x0 + x1) / 2 - 1.0, pin_y - 0.3, (x0 + x1) / 2 + 1.0, pin_y + 0.3)

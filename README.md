@@ -92,6 +92,14 @@ The other targets are `make gmid` (gm/Id curves of the sg13_hv devices and
 the pass device table, plots in `doc/img/`), `make rtl` (the Icarus image of
 the sequencer) and `make test`.
 
+The error amplifier core is drawn by `layout/ea_core.py`, a KLayout script
+that places the kit's SG13_dev cells and wires them. `make layout` writes
+`build/gds/ea_core.gds` and the picture `doc/img/ea_core_layout.png`.
+`make extract` then signs the core off on its own through
+`signoff/ea_core.toml` (DRC, LVS, extraction, and the gain and unity-gain
+bandwidth of the extracted core at every corner) and prints those figures.
+The regulator's benches simulate the same extracted core.
+
 The kit's latch-up rule LU.b and its wide-metal spacing rules (M1.e, M2.e to
 M5.e, M1.f to M5.f and TM2.bR) are also measured by the project's own script
 on the drawn error amplifier core:
