@@ -140,7 +140,7 @@ PORTS = ["iref", "amp_en", "amp_en_b", "inp", "inn", "out", "comp"]
 # ---------------------------------------------------------------------------
 
 GAP        = 0.60    # between units in a row
-TIE        = 1.00    # tie width; ntap1 needs 1 um for NBL.a
+TIE        = 1.00    # tie width, 1 um for NBL.a
 CORNER     = 0.30    # gap between ring sides
 CLEAR      = 1.20    # ring to the nearest device
 PITCH      = 0.60    # Metal2 track pitch
@@ -192,8 +192,9 @@ def pcell(name, **params):
     key = (name, tuple(sorted(params.items())))
     if key not in pcells:
         cell = layout.create_cell(name, "SG13_dev", {k: um(v) if k != "ng" else v for k, v in params.items()})
-        shapes = lambda layer: sorted((s.dbox for s in cell.each_shape(layers[layer])), key=lambda b: b.left)
-        pcells[key] = (cell, shapes("m1"), shapes("poly"), pya.Region(cell.begin_shapes_rec(layers["activ"])).bbox())
+        strips, fingers = (sorted((s.dbox for s in cell.each_shape(layers[layer])), key=lambda b: b.left)
+                           for layer in ("m1", "poly"))
+        pcells[key] = (cell, strips, fingers, pya.Region(cell.begin_shapes_rec(layers["activ"])).bbox())
     return pcells[key]
 
 
@@ -275,10 +276,10 @@ def column(name):
     return [region for region in regions.values() if region["column"] == name]
 
 
-width = {name: max(region["size"][0] for region in column(name)) for name in ("left", "right")}
-total = width["left"] + COLUMN_GAP + width["right"]
-centre = {"full": 0.0, "left": snap(-total / 2 + width["left"] / 2), "right": snap(total / 2 - width["right"] / 2)}
-gap_x = snap(-total / 2 + width["left"] + COLUMN_GAP / 2)
+span = {name: max(region["size"][0] for region in column(name)) for name in ("left", "right")}
+total = span["left"] + COLUMN_GAP + span["right"]
+centre = {"full": 0.0, "left": snap(-total / 2 + span["left"] / 2), "right": snap(total / 2 - span["right"] / 2)}
+gap_x = snap(-total / 2 + span["left"] + COLUMN_GAP / 2)
 
 base = 0.0
 for region in column("full"):
