@@ -12,7 +12,7 @@ GMID_DECKS := gmid_nmos gmid_pmos pass_ff85 pass_ss_m40 pass_tt27
 CORE       := signoff/ea_core.toml
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl gmid layout extract sim corners test signoff
+.PHONY: all rtl gmid layout layout-rules extract sim corners test signoff
 
 all: rtl
 
@@ -50,6 +50,10 @@ layout:
 	$(KLAYOUT) -r layout/ea_core.py
 
 # the run's own lines and table give DRC, LVS and each corner's figures
+# the kit's LU.b and wide-metal spacing, counted by the project's own script
+layout-rules: layout
+	$(PYTHON) scripts/layout_rules.py build/gds/ea_core.gds --top ea_core
+
 extract: layout
 	signoff extract $(CORE) ea_core
 	signoff run -v $(CORE) > build/ea_core_signoff.log; status=$$?; \

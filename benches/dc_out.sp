@@ -19,11 +19,11 @@ iload  vout 0 {iload}
 cload  vout 0 10p
 
 .control
-save vdd vout fb vref xldo.gate xldo.comp xldo.xea.xamp.mid_r
+save vdd vout fb vref xldo.gate xldo.comp xldo.xea.xamp_mid_r
 tran 5n 4u
 meas tran vout_v avg v(vout) from=3u to=4u
 let input_error = v(fb) - v(vref)
-let cascode_vsd = v(xldo.xea.xamp.mid_r) - v(xldo.gate)
+let cascode_vsd = v(xldo.xea.xamp_mid_r) - v(xldo.gate)
 let stack_vds = v(xldo.gate) - v(xldo.comp)
 let gate_vsg = v(vdd) - v(xldo.gate)
 meas tran offset_v avg input_error from=3u to=4u
@@ -31,7 +31,8 @@ meas tran gate_headroom_v avg gate_vsg from=3u to=4u
 
 * gate against the amplifier's swing
 * Top: Vsd of the pMOS output cascode. Bottom: Vds of the nMOS cascode and
-* its shield above the folding node.
+* its shield above the folding node. Inner nets of the drawn core carry the
+* extracted names (xamp/mid_r is xamp_mid_r).
 meas tran cascode_vsd_v avg cascode_vsd from=3u to=4u
 meas tran stack_vds_v avg stack_vds from=3u to=4u
 let offset_mv = offset_v * 1000

@@ -41,7 +41,7 @@ cload   vout   0  10p
 
 .control
 save v(dvdd) v(clk) v(en) v(ready) v(vout) v(xtop.pass_en) i(vvdd)
-save v(xtop.xldo.comp) v(xtop.xldo.xea.xamp.fold_l)
+save v(xtop.xldo.comp) v(xtop.xldo.xea.xamp_fold_l)
 tran 1n 12u 0 2n
 
 let ivdd = -i(vvdd)
@@ -59,8 +59,9 @@ let pass_off_v = pass_off
 print ipd_ua vout_on_v vout_off_v ready_on_v pass_off_v
 
 * folding nodes at power-down, pulled down through Cc by the discharge
+* (fold_l by its extracted name)
 meas tran comp_low  min v(xtop.xldo.comp) from=4.3u to=12u
-meas tran fold_low  min v(xtop.xldo.xea.xamp.fold_l) from=4.3u to=12u
+meas tran fold_low  min v(xtop.xldo.xea.xamp_fold_l) from=4.3u to=12u
 let comp_min_v = comp_low
 let fold_min_v = fold_low
 print comp_min_v fold_min_v
