@@ -12,10 +12,10 @@ xls_amp  dvdd vdd vss amp_in  amp_en  amp_en_b  level_up
 xls_pass dvdd vdd vss pass_in pass_en pass_en_b level_up
 
 * reference, soft start, amplifier, pass stage
-xref  vdd vss bias_en bias_en_b iref ref_beta
+xref  vdd vss bias_en bias_en_b iref ibst ref_beta
 xss   vdd vss vref pass_en pass_en_b vref_ss soft_start
 xea   vdd vss iref amp_en amp_en_b vref_ss inn gate comp ea_core
-xpass vdd vss gate comp fb vout pass_en pass_en_b pass_stage
+xpass vdd vss gate comp fb vout pass_en pass_en_b vref_ss ibst pass_stage
 
 * wire loads
 xw1 iref vss cparasitic c=20f
@@ -23,5 +23,6 @@ xw2 gate vss cparasitic c=30f
 xw3 comp vss cparasitic c=30f
 xw4 inn  vss cparasitic c=10f
 xw5 vref_ss vss cparasitic c=10f
+xw6 ibst vss cparasitic c=20f
 
 .ends ldo

@@ -2,7 +2,7 @@
 * ref_beta.sp   beta-multiplier current reference, 10 uA
 * ---------------------------------------------------------------------------
 
-.subckt ref_beta vdd vss bias_en bias_en_b iref
+.subckt ref_beta vdd vss bias_en bias_en_b iref ibst
 
 * beta multiplier, K = 4
 xdiode_n   vbn   vbn        vss   vss  sg13_hv_nmos w=25u  l=4u   ng=5   $ gm/Id 9 at 10 uA, L as the output copy
@@ -11,8 +11,9 @@ xres       vres  vss        vss   rppd w=1u l=37u b=0                    $ 9.6 k
 xmirror_p  vbn   vbp        vdd   vdd  sg13_hv_pmos w=32u  l=2u   ng=4   $ gm/Id 9, 64 um2 keeps the mirror under 0.5% sigma
 xdiode_p   vbp   vbp        vdd   vdd  sg13_hv_pmos w=32u  l=2u   ng=4   $ matches xmirror_p
 
-* output sink
+* output sinks
 xout       iref  vbn        vss   vss  sg13_hv_nmos w=25u  l=4u   ng=5   $ copy of xdiode_n, L=4u for 1.8 %/V
+xout2      ibst  vbn        vss   vss  sg13_hv_nmos w=2.5u l=4u   ng=1   $ 1 uA for the pass stage's load-edge boost
 
 * start-up
 * arm is pulled low in power-down and holds there until the loop's own
@@ -37,5 +38,6 @@ xw_vres    vres  vss  cparasitic c=3f
 xw_arm     arm   vss  cparasitic c=2f
 xw_kick    kick  vss  cparasitic c=1f
 xw_iref    iref  vss  cparasitic c=3f
+xw_ibst    ibst  vss  cparasitic c=3f
 
 .ends ref_beta
