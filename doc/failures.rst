@@ -2,11 +2,14 @@
 2 Design failures
 ==========================================================================
 
-Each note gives what failed, its cause and the fix. Every figure is from
-the schematic. A failing figure comes from ``signoff sim`` of the bench
-named in the note, or, where the note says so, from a hand ngspice run of
+Each note gives what failed, its cause and the fix. The figures of notes 1
+to 10 are from the schematic. Notes 11 and 12 came after ea_core was
+drawn, and their runs simulate the extracted core with the other blocks
+from their schematics. A failing figure comes from ``signoff sim`` of the
+bench named in the note, or, where the note says so, from a hand ngspice run of
 the block in a scratch deck that was not kept. A fixed figure comes from
-``signoff run signoff/regulator.toml``.
+``signoff run signoff/regulator.toml``, or from ``make corners`` where it
+names a corner outside the locked three.
 
 1. **Loop resonance at 1 and 5 mA.** In hand runs at tt_3v3_27 with an ideal
    10 uA bias, the first cut had 96 degrees at no load but its loop gain
@@ -85,3 +88,35 @@ the block in a scratch deck that was not kept. A fixed figure comes from
     substrate next to the receiver at every power-down. Two nMOS holds
     driven by amp_en_b now clamp comp and fold_l to vss: -0.019 V and
     -0.030 V at worst over the three corners.
+
+11. **vout peak at load release.** In the load_step bench before the fix
+    (``signoff sim review/crossings.toml load_step``, twelve corners), a 5
+    to 0 mA fall in 100 ns lifted vout to 1.335 V at tt_3v3_27 and 1.365 V
+    at slow MOS, 3.0 V, 85 C, and the 0 to 5 mA rise pulled it to 1.060 V
+    there. Only the mirror's 20 uA moved the gate, about 9 mV/ns into its
+    2 pF, most of which is the damping capacitor. Three attempts were run
+    as hand variants of the bench deck, which were not kept.
+
+    a. A dead-zone pair on fb alone, whose sinks took 1.2 times half its
+       tail, drove a 25:1 pull-up and a 27:1 pull-down on the gate. The
+       peak fell to 1.30 to 1.31 V at tt_3v3_27, but the dip did not move
+       (1.092 to 1.099 V). The pair's inner nodes had to climb 0.4 V from
+       their parked level on sub-uA currents, so they engaged late.
+    b. The pair's input moved to fbx, a copy of fb that vout drives
+       through 0.25 pF and that follows fb at DC through 230 kOhm. Slow
+       MOS, 3.0 V, 85 C then gave 1.313 V and 1.0791 V, a miss of 0.9 mV
+       on the rise. A 4 uA tail did worse on both.
+    c. With the sinks at 1.125 times half the tail (nine units against
+       eight, L = 2 um) the inner nodes park closer to their threshold.
+       The peak is 1.304 V at worst and the dip 1.085 V, both at slow or
+       fast MOS, 3.0 V, 85 C, and the boost adds 3.7 uA to iq at
+       tt_3v3_27 (115.6 uA). The 10 ns edges still reach 2.04 V and
+       0.80 V, and the datasheet gives that limit.
+
+12. **Sink finger width in the load-edge boost.** An early cut of attempt
+    (a) drew each sink as one 6 um finger beside a diode of 1 um fingers.
+    The narrow-width effect made the sink carry 0.73 uA instead of 1.2 uA,
+    so both output mirrors conducted at rest (3.8 and 4.7 uA), vout sat
+    10 mV low at 1 mA, and a higher-gain variant oscillated by 0.5 V. The
+    sinks and the diode are now built from identical 1 um units at
+    L = 2 um, because L = 1 um also lost ratio to DIBL at fast MOS, -40 C.

@@ -30,9 +30,16 @@ every other block is on vdd.
                             +------------+   +--------------------|----+
                                              | pass_stage: pass PMOS,  |
                                              | gate damping, divider,  |--> vout
-                                             | Cc vout->comp, Cout     |
+                                             | Cc vout->comp, Cout,    |
+                                             | load-edge boost         |
                                              +-------------------------+
 ```
+
+ref_beta also sends 1 uA (ibst) to the load-edge boost in pass_stage. The
+boost is a dead-zone pair that compares vref_ss with a copy of fb, which
+vout drives through 0.25 pF. It stays off at rest and drives the gate
+through 25:1 mirrors when vout moves fast, so a 100 ns load edge is
+corrected faster than the amplifier's 20 uA output can slew the gate.
 
 The blocks are hand-written SPICE subcircuits in `circuits/`, one a file.
 `ldo.sp` joins the analog blocks and `ldo_top.sp` adds the sequencer
@@ -41,28 +48,38 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file.
 ## 2 Results
 
 The table gives the worst figure of each row over the corners that the row
-names, with the corner where it occurs. Every figure comes from the
-schematic with estimated wire loads (nothing is drawn yet), from
+names, with the corner where it occurs. The figures come from
 `signoff run signoff/regulator.toml` on the commit that carries this table.
-The corners are tt_3v3_27, ss_3v0_m40 and ff_3v6_85.
+Every bench simulates the error amplifier core as extracted from its
+layout and the other blocks from their schematics with estimated wire
+loads. The corners are tt_3v3_27, ss_3v0_m40 and ff_3v6_85.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| vout, 0 and 5 mA, mean +- 3 sigma of 20 samples | 1.164 to 1.236 V | 1.1815 to 1.2179 V | ff_3v6_85, 5 and 0 mA | schematic |
-| iq, no load | at most 120 uA | 111.9 uA | tt_3v3_27 | schematic |
-| ipd, power-down | at most 1 uA | 0.012 uA | ff_3v6_85 | schematic |
-| wake, 1 mA, sequencer acting | at most 3 us | 2.36 us | ss_3v0_m40 | schematic |
-| loop_pm, 0 and 5 mA | at least 45 deg | 67.4 deg | ff_3v6_85, 0 mA | schematic (extraction pending) |
-| psrr at 10 kHz, 1 mA | at least 40 dB | 62.3 dB | ff_3v6_85 | schematic |
-| ea_gain | at least 60 dB | 62.4 dB | ff_3v6_85 | schematic (extraction pending) |
-| function_typical, vout at ready | 1.164 to 1.236 V | 1.199 V | tt_3v3_27 | schematic |
-| function, vout at ready | 1.164 to 1.236 V | 1.198 V | ss_3v0_m40 | schematic |
-| ref_start | at most 1 us | 0.25 us | ss_3v0_m40 | schematic |
-| loop_gm (project row) | at least 10 dB | 12.7 dB | ff_3v6_85, 5 mA | schematic |
-| wake_overshoot (project row) | at most 120 mV | 0 mV | every corner | schematic |
+| vout, 0 and 5 mA, mean +- 3 sigma of 20 samples | 1.164 to 1.236 V | 1.1878 to 1.2120 V | ff_3v6_85 | extracted core |
+| iq, no load | at most 120 uA | 115.6 uA | tt_3v3_27 | extracted core |
+| ipd, power-down | at most 1 uA | 0.0041 uA | ff_3v6_85 | extracted core |
+| wake, 1 mA, sequencer acting | at most 3 us | 2.38 us | ss_3v0_m40 | extracted core |
+| loop_pm, 0 and 5 mA | at least 45 deg | 65.3 deg | ff_3v6_85, 0 mA | extracted core |
+| psrr at 10 kHz, 1 mA | at least 40 dB | 71.4 dB | ss_3v0_m40 | extracted core |
+| ea_gain | at least 60 dB | 82.4 dB | ff_3v6_85 | extracted core |
+| function_typical, vout at ready | 1.164 to 1.236 V | 1.199 V | tt_3v3_27 | extracted core |
+| function, vout at ready | 1.164 to 1.236 V | 1.198 V | ss_3v0_m40 | extracted core |
+| ref_start | at most 1 us | 0.25 us | ss_3v0_m40 | extracted core |
+| loop_gm (project row) | at least 10 dB | 11.9 dB | ff_3v6_85, 5 mA | extracted core |
+| wake_overshoot (project row) | at most 120 mV | 0 mV | every corner | extracted core |
 | powerup_ramp, powerup_nodvdd (project rows) | at most 0.3 V | 0.4 mV | ff_3v6_85 | schematic |
-| wake_stretch (stretch) | at most 1 us | 2.36 us, missed | ss_3v0_m40 | schematic |
-| ea_ugbw into 5 pF (stretch) | at least 3 MHz | 5.6 MHz | ss_3v0_m40 | schematic |
+| ea_gain_mismatch, 20 samples (project row) | at least 60 dB | 81.3 dB | ss_3v0_m40 | extracted core |
+| ref_ramp_start, 10 us vdd ramp (project row) | at most 8.3 us | 6.77 us | ss_3v0_m40 | extracted core |
+| pd_comp_low, pd_fold_low (project rows) | at least -0.3 V | -0.019 V, -0.029 V | ff_3v6_85 | extracted core |
+| load_release, 5 to 0 mA in 100 ns (project row) | at most 1.32 V | 1.290 V | ff_3v6_85 | extracted core |
+| load_rise, 0 to 5 mA in 100 ns (project row) | at least 1.08 V | 1.107 V | ss_3v0_m40 | extracted core |
+| wake_stretch (stretch) | at most 1 us | 2.38 us, missed | ss_3v0_m40 | extracted core |
+| ea_ugbw into 5 pF (stretch) | at least 3 MHz | 5.51 MHz | ss_3v0_m40 | extracted core |
+
+Load edges faster than 100 ns are outside the rows. With 10 ns edges vout
+reaches 2.04 V on release and 0.80 V on rise at worst over the review
+corners (`make corners`), and the datasheet will state that limit.
 
 The model, the logic bench, the reset test and the OpenROAD flow are not
 built yet, so their rows (model_wake, logic_bench, logic_reset and the three
@@ -88,6 +105,11 @@ Run the tests and the sign-off as CI does:
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
+`make corners` runs the regulator's benches at the three locked corners
+and at nine crossings of the supply, temperature and process ranges
+(`review/crossings.toml`, not run by CI), and prints the table that
+`doc/corners.rst` holds.
+
 The other targets are `make gmid` (gm/Id curves of the sg13_hv devices and
 the pass device table, plots in `doc/img/`), `make rtl` (the Icarus image of
 the sequencer) and `make test`.
@@ -101,12 +123,12 @@ bandwidth of the extracted core at every corner) and prints those figures.
 The regulator's benches simulate the same extracted core.
 
 The kit's latch-up rule LU.b and its wide-metal spacing rules (M1.e, M2.e to
-M5.e, M1.f to M5.f and TM2.bR) are also measured by the project's own script
-on the drawn error amplifier core:
+M5.e, M1.f to M5.f and TM2.bR) are also measured on the drawn core by the
+project's own script, `scripts/layout_rules.py`, which CI runs:
 
-    python3 scripts/layout_rules.py build/gds/ea_core.gds --top ea_core
+    make layout-rules
 
-It runs under python3 or `$PYTHON_EXE` alike, because both import the
+The script runs under python3 or `$PYTHON_EXE` alike, because both import the
 machine's klayout module. It prints one count per rule, exits with 1 when
 a count is not zero, and exits with 2 when the file is missing or unreadable,
 when the top cell is missing or ambiguous, or when no layer it reads holds a
@@ -117,6 +139,7 @@ across a short space are flagged, not only a wide line beside a narrow one.
 
 ## 4 Documents
 
-`doc/design_review.rst` keeps the review of the plan and the test that
-covers each finding. `doc/failures.rst` keeps each design failure met, with
+`doc/design_review.rst` keeps the review of the plan, of the first
+landing and of the blocks added since, with the test that covers each
+finding. `doc/corners.rst` holds the figures at the review corners. `doc/failures.rst` keeps each design failure met, with
 its cause and fix.
