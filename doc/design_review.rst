@@ -6,9 +6,10 @@ The findings DR1 to DR8 come from the design review of the plan that
 preceded design work, in which the reviewers had only the specification and
 the plan. Each finding names a failing case, and the test or run that now
 covers it. A second reading of the plan added R2-1 and
-R2-2, and the first transistor runs added R3-1. Figures are from the
-schematic, from ``signoff run signoff/regulator.toml`` on the commit that
-carries this table, unless the row says otherwise.
+R2-2, and the first transistor runs added R3-1. Figures are from
+``signoff run signoff/regulator.toml`` on the commit that carries this
+table, which simulates the extracted error amplifier core with the other
+blocks from their schematics, unless the row says otherwise.
 
 1.1 Findings
 ==========================================================================
@@ -34,33 +35,35 @@ that covers it.
        first transistor run showed the pair is worst at 1 and 5 mA rather
        than at no load (R2-1), which the gate damping network fixes.
      - loop bench, rows loop_pm and loop_gm at 0 and 5 mA, every corner:
-       at least 67.4 degrees and 12.7 dB.
+       at least 65.3 degrees and 11.9 dB.
    * - DR2
      - vout at 3 sigma: the folding sinks' current error enters with
        gm_sink / gm1 of 1.6 or more, 38 mV at vout with L near 1 um.
      - breaks vout
      - Sinks of 88 um2 units (176 and 264 um2 a side, L = 4 um), pair
        40 um2 a device, mirror 40 um2 a unit, divider rppd 1 um wide.
-     - dc_out, 20 samples a corner and load: 1.1815 to 1.2179 V at
-       3 sigma; input offset sigma 2.5 to 2.7 mV, printed beside vout.
+     - dc_out, 20 samples a corner and load: 1.1878 to 1.2120 V at
+       3 sigma, with the input offset printed beside vout.
    * - DR3
      - No load at fast-hot: the pass device needs the gate at the
        amplifier's upper swing limit, the top cascode leaves saturation and
        the gain collapses.
      - threatens vout and ea_gain
      - The plan's current ratio of 230 cannot be had on this kit (63 to 111
-       from ``make gmid``). The pass device is 80/0.5 um, the no-load gate
-       sits 0.53 V below vdd at ff_3v6_85, and the top mirror was rebiased
-       for it (section 2, item 3 of the failure notes).
-     - dc_out prints gate_headroom_v and cascode_vsd_v; ea_ol at the
-       regulator's own gate voltage: 62.4 dB at ff_3v6_85.
+       from ``make gmid``). The pass device is 100/0.5 um, the top mirror
+       was rebiased and the nMOS cascodes got drain shields (failure notes
+       3, 8 and 9).
+     - dc_out prints gate_headroom_v and stack_vds_v. ea_ol at the
+       regulator's own gate voltage gives 82.4 dB at ff_3v6_85 and 74.6 dB
+       at worst over the review corners (ss_3v0_85, ``make corners``).
    * - DR4
      - Load falls from 5 to 0 mA in 10 ns, or vdd steps 3.0 to 3.6 V: only
        the mirror's 20 uA lifts the gate and vout reaches about 2.7 V.
      - damages the load
-     - Not built yet. The load_step bench and its fast gate pull-up or
-       clamp are on the pending list.
-     - load_step bench, later.
+     - A load-edge boost in pass_stage drives the gate through 25:1
+       mirrors when vout moves fast (L1 below). 10 ns edges and supply
+       steps are outside the rows, and the datasheet states the limit.
+     - load_step bench, rows load_release and load_rise (L1).
    * - DR5
      - Power order: with dvdd at 0 V the cross-coupled shifters hold an
        undefined state, and ready can claim an output that is not there.
@@ -68,34 +71,36 @@ that covers it.
      - level_up defaults low: a capacitor pair sets the latch while vdd
        ramps and a weak keeper holds out low with no static current.
        Host conditions go in the datasheet, which is not written yet.
-     - powerup rows (out at most 0.3 V, 1 mV seen); wake rows
+     - powerup rows (out at most 0.3 V, 0.5 mV at worst); wake rows
        function_typical and function check vout when ready rises.
    * - DR6
      - en falls while clk is stopped, and a synchroniser that waits for a
        clock never leaves READY.
      - breaks ipd
      - en low clears the synchroniser, counter and state asynchronously.
-     - ipd bench stops the clock before en falls: 0.012 uA at ff_3v6_85.
+     - ipd bench stops the clock before en falls: 0.0041 uA at ff_3v6_85.
        The logic bench case comes with the logic bench.
    * - DR7
      - Slow-cold bias takes longer than a 400 ns BIAS or 200 ns AMP step.
      - eats wake margin
      - BIAS 12 and AMP 8 cycles at 20 MHz.
      - ref_start, every corner: 0.25 us at most. wake at ss_3v0_m40:
-       2.36 us.
+       2.38 us.
    * - DR8
      - The stretch wake of 1 us cannot be reached by shorter steps.
      - stretch only
      - None in this design. The wake boost is planned later.
-     - wake_stretch row, printed: 1.98 to 2.36 us.
+     - wake_stretch row, printed: 1.99 to 2.38 us.
    * - R2-1
      - At 5 mA the compensation pole pair is least damped and the loop
        gain peaks near 40 MHz with about 1 dB of gain margin.
      - breaks loop_pm
      - Held: the first cut had its phase past -180 degrees at the last
-       0 dB crossing at 1 and 5 mA. A 10 kOhm rppd and 1 pF cap_cmim from
-       the gate to vdd damp the pair and leave the gate following vdd.
-     - loop bench, loop_pm and loop_gm, every corner.
+       0 dB crossing at 1 and 5 mA. An rppd of 8.4 kOhm and a cap_cmim of
+       1.25 pF from the gate to vdd damp the pair and leave the gate
+       following vdd (failure notes 1 and 9).
+     - loop bench, loop_pm and loop_gm, every corner: 65.3 degrees and
+       11.9 dB at worst, 10.5 dB at ff_3v6_m40 (``make corners``).
    * - R2-2
      - The amplifier gain is measured with its output at 0.6 V, where the
        pass gate never sits, so a mirror that loses its cascode gain at the
@@ -104,7 +109,7 @@ that covers it.
      - Held: at ff_3v6_85 and no load the gain was 51.5 dB. ea_ol now
        servos each of two amplifiers to the gate voltage of a regulator at
        0 and 5 mA at the same corner and reports the lower gain.
-     - ea_ol, every corner: 62.4 dB at ff_3v6_85, 71.7 at tt_3v3_27.
+     - ea_ol, every corner: 82.4 dB at ff_3v6_85, 83.3 dB at tt_3v3_27.
    * - R3-1
      - At pass release the loop slews from vout = 0, the Cc current turns
        the output cascode off, and the gate stays low while vout passes
@@ -112,6 +117,102 @@ that covers it.
      - damages the load
      - soft_start holds the amplifier's reference input at vss until
        pass_en rises and then lets it follow vref with a 200 ns time
-       constant. This block came after the review and has not had a
-       review of its own.
+       constant. Its own review is in section 1.3.
      - wake row wake_overshoot (at most 120 mV): 0 mV at every corner.
+
+1.2 Review of the first landing
+==========================================================================
+
+The first landing, with the schematic complete and no layout, was reviewed
+against the specification and the plan, and the findings below name the
+failing case that each one showed. The table gives the fix and the run
+that now covers each. L1, L2, L5, L8 and L9 were repaired before the core
+was drawn, so their figures are from the extracted core. The review corners
+are the twelve of ``make corners`` (section 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - With the enables high and 1 mA held, a 5 to 0 mA fall in 100 ns
+       lifted vout to 1.335 V at tt_3v3_27 and 1.365 V at slow MOS, 3.0 V,
+       85 C, and a 0 to 5 mA rise pulled it to 1.060 V there. Only the
+       mirror's 20 uA moves the gate.
+     - damages the 1.2 V load
+     - A load-edge boost in pass_stage, outside the drawn core (failure
+       notes 11 and 12). It costs 3.7 uA of iq (115.6 uA at tt_3v3_27).
+       10 ns edges still reach 2.04 V and 0.80 V, and the datasheet states
+       100 ns as the fastest load edge.
+     - load_step bench, rows load_release (at most 1.32 V) and load_rise
+       (at least 1.08 V): 1.304 V and 1.085 V at worst over the review
+       corners, 1.290 V and 1.107 V over the locked three.
+   * - L2
+     - ea_gain was 62.4 dB at ff_3v6_85 and 60.6 dB at ff_wcs_3v6_85 with
+       no load, where the gate sits 0.52 V below vdd, and 62.4 dB at 5 mA
+       at slow MOS, 3.0 V, 85 C with the nMOS cascode at 0.24 V.
+     - margin under 3 dB
+     - Drain shields over the nMOS cascodes and a 100 um pass device
+       (failure notes 8 and 9).
+     - ea_ol at 0 and 5 mA, every review corner: 74.6 dB at worst
+       (ss_3v0_85). Row ea_gain_mismatch, 20 samples: 81.3 dB at worst.
+       dc_out prints gate_headroom_v (0.50 V at worst) and stack_vds_v
+       (0.45 V at worst).
+   * - L3
+     - ready is a timer, so a clock 20% fast raises ready before vout has
+       settled at slow MOS, 3.0 V, 85 C.
+     - misleads the host
+     - Open. The datasheet states the clock range, and the logic bench
+       checks ready against the model.
+     - logic bench, not built yet (signoff/pending).
+   * - L4
+     - The benches drive clk, en and rst_n from ideal sources.
+     - bench realism
+     - Open, with the logic bench.
+     - wake and ipd benches, not changed yet.
+   * - L5
+     - The signoff library listed ea_core beside its two subcircuits, so a
+       schematic copy of ea_fc or bias_cascode could be simulated beside
+       the drawn core.
+     - hides the extracted core
+     - ea_core is one leaf with its layout key. The cells.spice of the
+       loop run at tt_3v3_27 and no load was read. It holds ea_core as
+       extracted by Magic, flat, with no ea_fc or bias_cascode subcircuit,
+       and level_up, ref_beta, soft_start and pass_stage from their
+       schematics.
+     - the regulator run's netlist, read once.
+   * - L6
+     - iq was 111.9 uA of 120 uA at tt_3v3_27.
+     - small margin
+     - The load-edge boost keeps its cost to 3.7 uA.
+     - iq row: 115.6 uA.
+   * - L7
+     - vdd collapses and returns in 1 us with the regulator enabled, the
+       soft start is not reset, and vout peaks near 2.5 V.
+     - damages the load
+     - Open. A vdd-good detector that restarts the sequence comes with
+       the sequencer's next changes.
+     - vdd_dip bench, not built yet (signoff/pending).
+   * - L8
+     - At power-down the vout discharge pulled comp to -0.51 V at
+       tt_3v3_27 and -0.59 V at ss_3v0_m40 through Cc, and fold_l to
+       -0.46 V.
+     - substrate injection beside the receiver
+     - Holds driven by amp_en_b clamp comp and fold_l to vss in
+       power-down (failure note 10).
+     - ipd bench, rows pd_comp_low and pd_fold_low (at least -0.3 V):
+       -0.020 V and -0.030 V at worst over the review corners.
+   * - L9
+     - No row judged the reference's start on a vdd ramp. Without xhold
+       the start moved from 6.3 to 6.8 us to 9.0 to 11.7 us on the 10 us
+       ramp and every row still passed.
+     - the fix of failure note 6 was unguarded
+     - Row ref_ramp_start, at most 8.3 us, which is where the ramp passes
+       3.0 V. The sizing comments that the simulation contradicted were
+       corrected.
+     - ref_start bench: 6.00 to 7.05 us over the review corners.
