@@ -37,18 +37,20 @@ xco4    vout    vss      cap_cmim w=91u l=91u
 * side into the gate. Each side feeds a sink of 9/16 of the tail, so that at
 * rest both output mirrors carry no current and the loop's DC error and gain
 * are untouched. vref_ss carries the soft start, so a wake ramp is not an
-* error here.
-xbr     ibst    ibst     vdd  vdd  sg13_hv_pmos w=4u l=2u ng=1      $ 1 uA from ref_beta, L as the reference's mirrors
+* error here. The dead zone is only 1/8 of the side current wide, so the
+* tail, its copy and the sinks are 8 um long: at L = 2 um the mismatch of
+* these mirrors alone closed it, and the loop limit-cycled at no load.
+xbr     ibst    ibst     vdd  vdd  sg13_hv_pmos w=4u l=8u ng=1      $ 1 uA from ref_beta, L=8u for matching
 xben    ten     pass_en_b vdd vdd  sg13_hv_pmos w=2u l=0.4u ng=1    $ switch only, the boost is off with the pass device
-xbt     tail    ibst     ten  vdd  sg13_hv_pmos w=8u l=2u ng=2      $ 2 uA tail, two units of xbr
-xbn     nr      ibst     ten  vdd  sg13_hv_pmos w=4u l=2u ng=1      $ 1 uA into xnr
-xnr     nr      nr       vss  vss  sg13_hv_nmos w=8u l=2u ng=8      $ eight 1 um units, L=2u keeps the sinks' ratio at low Vds
+xbt     tail    ibst     ten  vdd  sg13_hv_pmos w=8u l=8u ng=2      $ 2 uA tail, two units of xbr
+xbn     nr      ibst     ten  vdd  sg13_hv_pmos w=4u l=8u ng=1      $ 1 uA into xnr
+xnr     nr      nr       vss  vss  sg13_hv_nmos w=8u l=8u ng=8      $ eight 1 um units, long for ratio at low Vds and under mismatch
 xm1     na      fbx      tail vdd  sg13_hv_pmos w=8u l=2u ng=1      $ weak inversion at 1 uA, 16 um2 for a small offset
 xm2     nb      vref_ss  tail vdd  sg13_hv_pmos w=8u l=2u ng=1      $ matches xm1
-xsa     na      nr       vss  vss  sg13_hv_nmos w=9u l=2u ng=9      $ nine units, holds na low until xm1 carries 1.125 uA
-xsb     nb      nr       vss  vss  sg13_hv_nmos w=9u l=2u ng=9      $ matches xsa
+xsa     na      nr       vss  vss  sg13_hv_nmos w=9u l=8u ng=9      $ nine units, holds na low until xm1 carries 1.125 uA
+xsb     nb      nr       vss  vss  sg13_hv_nmos w=9u l=8u ng=9      $ matches xsa
 xrfx    fbx     fb       vss       rhigh w=0.5u l=77u               $ about 230 kOhm, keeps fbx at fb at DC
-xcfx    vout    fbx      cap_cmim w=13u l=13u                      $ 0.25 pF, passes vout steps faster than about 70 ns
+xcfx    vout    fbx      cap_cmim w=18.3u l=18.3u                  $ 0.5 pF, passes vout steps faster than about 120 ns
 
 * load rise: pull the gate down
 xna     na      na       vss  vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ smallest diode keeps na fast

@@ -216,3 +216,65 @@ are the twelve of ``make corners`` (section 3).
        3.0 V. The sizing comments that the simulation contradicted were
        corrected.
      - ref_start bench: 6.00 to 7.05 us over the review corners.
+
+1.3 Review of the additions
+==========================================================================
+
+The soft start, the gate damping network, the level shifter's power-on
+default, the load-edge boost with its bias from ref_beta, and the
+amplifier's power-down holds came after the review of the plan. They were
+reviewed against the specification and the plan alone, by working
+concrete cases at the worst corners in copies of the bench decks. The
+review reported three faults, listed below with the fix and the run that
+now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R4-1
+     - Enables held high at ss_3v0_m40, no load, mismatch seed 5, 12 us:
+       vout swung by 42 mV at about 4.1 MHz (44 mV at ff_3v6_m40). Both
+       mirror inputs of the boost rested near 0.65 V, and 7 of 12 seeds
+       had one above 0.25 V.
+     - breaks vout
+     - The boost's tail, its copy and its sinks went from L = 2 um to
+       L = 8 um (failure note 13).
+     - Row boost_rest, 20 samples at each of the three corners, 0 and
+       5 mA. The two seed-5 cases, rerun by hand: 2 pV.
+   * - R4-2
+     - load_rise at slow MOS with wcs passives, 3.0 V, 85 C, a corner
+       the review corners did not hold: 1.0779 V against 1.08 V, with the
+       release at 1.3186 V against 1.32 V.
+     - misses a project row inside the ranges
+     - xcfx to 0.5 pF, with the L = 8 um mirrors (failure note 11). The
+       corner ss_wcs_3v0_85 joined the review corners.
+     - ``make corners``, load_step at 13 corners: 1.3181 V and
+       1.0856 V at ss_wcs_3v0_85.
+   * - R4-3
+     - iq is 115.6 uA of 120 uA at tt_3v3_27, and one of 15 mismatch
+       samples there drew 120.9 uA.
+     - small margin
+     - None. The row judges the typical corner without mismatch, as the
+       specification sets it. The datasheet will give the spread.
+     - iq row: 115.6 uA.
+
+The review found no fault in the other blocks. A sequenced wake at 1 mA
+at seven corners took 1.95 to 2.44 us with no overshoot, so the boost did
+not fight the soft start there (before the 0.5 pF xcfx, which added up to
+0.22 us, see failure note 11). With dvdd at 0 V, vdd ramps of 100 ns,
+1 us and 1 ms left every enable below 0.21 V and vout below 1.6 mV. In
+power-down comp and fold_l stayed above -30 mV at ff_3v6_85 and
+ff_3v6_m40. On a 10 us vdd ramp ibst tracked iref at about 0.1. The
+drain shields were not run in a case of their own.
+
+Two observations were not counted as faults. The 10 ns load edges reach
+1.74 to 2.10 V and 0.81 to 0.92 V, and the datasheet will give 100 ns as
+the fastest edge. A vdd ramp with the enables already high lifts vout to
+1.45 V at ss_3v0_m40, which the host condition that en stays low until
+vdd is in range excludes.

@@ -112,6 +112,52 @@ names a corner outside the locked three.
        fast MOS, 3.0 V, 85 C, and the boost adds 3.7 uA to iq at
        tt_3v3_27 (115.6 uA). The 10 ns edges still reach 2.04 V and
        0.80 V, and the datasheet gives that limit.
+    d. The review of the additions found slow MOS with wcs passives,
+       3.0 V, 85 C outside the twelve corners, where attempt (c) gave
+       1.3186 V and 1.0779 V, and found the limit cycle of note 13. The
+       mirrors of the boost went to L = 8 um for note 13, and xcfx went
+       to 0.5 pF, which doubles the time over which a vout step reaches
+       the pair. That corner now gives 1.3181 V and 1.0856 V.
+
+    The variants below were run by hand at that corner in copies of the
+    bench deck, which were not kept. Each was measured against 1.3186 V
+    and 1.0802 V, the figures of the L = 8 um mirrors with 0.25 pF.
+
+    .. list-table::
+       :header-rows: 1
+       :widths: 50 25 25
+
+       * - Variant
+         - Peak on release
+         - Dip on rise
+       * - pull-down 54:1, pull-up 50:1
+         - 1.332 V
+         - 1.071 V
+       * - pull-down 81:1, pull-up 80:1
+         - 1.359 V
+         - 1.058 V
+       * - 4 uA tail, sinks in proportion
+         - 1.328 V
+         - 1.085 V
+       * - sinks at 17/16 of half the tail
+         - 1.319 V
+         - 1.080 V
+       * - 0.5 pF xcfx, sink bias not switched
+         - 1.3205 V
+         - 1.081 V
+       * - damping 10.4 kOhm and 1.0 pF
+         - 1.304 V
+         - 1.094 V
+
+    A stronger pull-up rings on the release, because vout integrates the
+    gate's error and the two-stage pull-up acts about 40 ns late, so a
+    larger gain overshoots the gate and vout comes back to its peak. The
+    smaller damping capacitor was the one clear gain, but it cut loop_gm
+    at ff_3v6_m40 and 5 mA to 8.8 dB, under the row's 10 dB. The 0.5 pF
+    xcfx also lets the boost's pull-up resist the soft start's ramp, so
+    wake at ss_3v0_m40 went from 2.38 us to 2.60 us. Both load rows now
+    hold at every review corner with 1.9 mV and 5.6 mV to spare at the
+    worst one (section 3).
 
 12. **Sink finger width in the load-edge boost.** An early cut of attempt
     (a) drew each sink as one 6 um finger beside a diode of 1 um fingers.
@@ -120,3 +166,18 @@ names a corner outside the locked three.
     10 mV low at 1 mA, and a higher-gain variant oscillated by 0.5 V. The
     sinks and the diode are now built from identical 1 um units at
     L = 2 um, because L = 1 um also lost ratio to DIBL at fast MOS, -40 C.
+
+13. **Limit cycle of the boost under mismatch.** The review of the
+    additions ran the regulator with its enables held high at
+    ss_3v0_m40 and no load, with mismatch seed 5, for 12 us at 0.5 ns
+    steps. vout swung by 42 mV at about 4.1 MHz, and by 44 mV with the
+    same seed at ff_3v6_m40. At rest both mirror inputs of the boost sat
+    near 0.65 V, so both gate mirrors conducted and fought. In 7 of 12
+    seeds at ss_3v0_m40 one input or both sat above 0.25 V. The dead
+    zone is 1/8 of the side current wide, and the 2 um long tail copy and
+    sinks mismatch by more than that. With the tail, its copy, the sink
+    reference and the sinks at L = 8 um, every one of the 12 seeds at
+    ss_3v0_m40, ff_3v6_m40 and ff_3v6_85 keeps both inputs at 0.16 V or
+    less, and the two seed-5 cases swing by 2 pV. The row boost_rest now
+    holds the higher input at 0.3 V or less in every mismatch sample at
+    the three corners, at 0 and 5 mA.
