@@ -128,7 +128,7 @@ against the specification and the plan, and the findings below name the
 failing case that each one showed. The table gives the fix and the run
 that now covers each. L1, L2, L5, L8 and L9 were repaired before the core
 was drawn, so their figures are from the extracted core. The review corners
-are the twelve of ``make corners`` (section 3).
+are the thirteen of ``make corners`` (section 3).
 
 .. list-table::
    :header-rows: 1
@@ -147,11 +147,11 @@ are the twelve of ``make corners`` (section 3).
      - damages the 1.2 V load
      - A load-edge boost in pass_stage, outside the drawn core (failure
        notes 11 and 12). It costs 3.7 uA of iq (115.6 uA at tt_3v3_27).
-       10 ns edges still reach 2.04 V and 0.80 V, and the datasheet states
-       100 ns as the fastest load edge.
+       10 ns edges still reach 2.10 V and 0.80 V, and the datasheet will
+       state 100 ns as the fastest load edge.
      - load_step bench, rows load_release (at most 1.32 V) and load_rise
-       (at least 1.08 V): 1.304 V and 1.085 V at worst over the review
-       corners, 1.290 V and 1.107 V over the locked three.
+       (at least 1.08 V): 1.318 V and 1.086 V at worst over the review
+       corners (ss_wcs_3v0_85).
    * - L2
      - ea_gain was 62.4 dB at ff_3v6_85 and 60.6 dB at ff_wcs_3v6_85 with
        no load, where the gate sits 0.52 V below vdd, and 62.4 dB at 5 mA
@@ -246,7 +246,8 @@ now covers each.
      - The boost's tail, its copy and its sinks went from L = 2 um to
        L = 8 um (failure note 13).
      - Row boost_rest, 20 samples at each of the three corners, 0 and
-       5 mA. The two seed-5 cases, rerun by hand: 2 pV.
+       5 mA: 0.148 V at worst. The two seed-5 cases, rerun by hand:
+       4 pV at most.
    * - R4-2
      - load_rise at slow MOS with wcs passives, 3.0 V, 85 C, a corner
        the review corners did not hold: 1.0779 V against 1.08 V, with the

@@ -78,7 +78,7 @@ loads. The corners are tt_3v3_27, ss_3v0_m40 and ff_3v6_85.
 | ea_ugbw into 5 pF (stretch) | at least 3 MHz | 5.51 MHz | ss_3v0_m40 | extracted core |
 
 Load edges faster than 100 ns are outside the rows. With 10 ns edges vout
-reaches 2.04 V on release and 0.80 V on rise at worst over the review
+reaches 2.10 V on release and 0.80 V on rise at worst over the review
 corners (`make corners`), and the datasheet will state that limit.
 
 The model, the logic bench, the reset test and the OpenROAD flow are not
@@ -106,7 +106,7 @@ last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
 `make corners` runs the regulator's benches at the three locked corners
-and at nine crossings of the supply, temperature and process ranges
+and at ten crossings of the supply, temperature and process ranges
 (`review/crossings.toml`, not run by CI), and prints the table that
 `doc/corners.rst` holds.
 
