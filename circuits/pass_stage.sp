@@ -63,9 +63,13 @@ xpd     nd      nd       vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1  $ smallest d
 xpbig   gate    nd       vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u ng=1  $ 5 times xpd, 25 times in all
 
 * boost holds while pass_en is low
+* ten and ibst are held too, because with the 8 um mirrors off they are
+* set by leakage alone and the power-down operating point does not converge.
 xha     na      pass_en_b vss vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
 xhb     nb      pass_en_b vss vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
 xhd     nd      pass_en   vdd vdd  sg13_hv_pmos w=0.3u l=0.4u ng=1  $ switch only
+xhten   ten     pass_en_b vss vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
+xhib    ibst    pass_en   vdd vdd  sg13_hv_pmos w=0.3u l=0.4u ng=1  $ takes ref_beta's 1 uA until release
 
 * wire loads
 xw1 gate vss cparasitic c=15f

@@ -182,3 +182,13 @@ names a corner outside the locked three.
     boost_rest now holds the higher input at 0.3 V or less in every
     mismatch sample at the three corners, at 0 and 5 mA (0.148 V at
     worst).
+
+14. **Power-down operating point.** After the boost's mirrors went to
+    L = 8 um, the wake bench's operating point at ss_3v0_m40, tt_3v3_27,
+    fs_3v0_m40 and ss_bcs_3v0_m40 failed gmin and source stepping and
+    fell back to a transient one. With the pass device off, the tail's
+    switched supply (ten) and the bias node ibst sat between devices that
+    were all off, at levels set by leakage alone (1.19 V and 2.72 V at
+    ss_3v0_m40). Holds now pull ten to vss and ibst to vdd while pass_en
+    is low, and the operating point converges directly. ibst then takes
+    ref_beta's 1 uA through its hold between the bias step and release.
