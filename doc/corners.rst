@@ -62,7 +62,7 @@ They are not run by CI.
 
 The table gives each row's worst figure at each corner, with the least
 value for a lower limit and the greatest for an upper one. It was made by
-``make corners`` on commit 0bc8ba6, which runs the benches dc_out, ipd,
+``make corners`` on commit 8cfc3df, which runs the benches dc_out, ipd,
 wake, loop, psrr, ea_ol, ref_start, powerup and load_step through
 ``signoff sim`` without mismatch and types the table out with
 ``scripts/corner_table.py``. Every bench simulates the extracted error
@@ -76,22 +76,22 @@ ea_gain           83.31           84.23           82.39           74.6          
 ea_ugbw           5.717           5.513           6.177           5.295           5.399           6.392           6.253           5.639           5.973           5.384           6.719           5.057           4.816
 function          1.199 to 1.199  1.197 to 1.197  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.197 to 1.197  1.197 to 1.197
 function_typical  1.199 to 1.199  1.197 to 1.197  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.197 to 1.197  1.197 to 1.197
-ipd               0.0004114       0.0002886       0.004086        0.0006926       0.002843        0.0005611       0.0003088       0.001913        0.001633        0.001228        0.0002705       0.004129        0.00071
+ipd               0.0002099       0.0001145       0.004073        0.0004565       0.002703        0.002075        0.0001468       0.001762        0.0001125       0.001001        0.000121        0.00407         0.0004511
 load_release      1.275           1.294           1.28            1.302           1.295           1.28            1.286           1.282           1.278           1.292           1.287           1.292           1.318
 load_rise         1.112           1.108           1.112           1.093           1.102           1.128           1.122           1.102           1.119           1.099           1.122           1.099           1.086
 loop_gm           12.17           12.1            11.8            14.12           12.77           10.45           10.78           12.24           11.75           13.26           11.44           12.65           14.42
 loop_pm           68.91           72.63           65.09           67.04           67.2            70.57           70.95           66.34           71.33           66.87           69.24           68.03           68.46
-pd_comp_low       -0.01758        -0.01453        -0.01929        -0.01687        -0.01788        -0.01773        -0.01472        -0.01899        -0.01548        -0.01948        -0.01411        -0.01988        -0.01709
-pd_fold_low       -0.02857        -0.02524        -0.02909        -0.02738        -0.0264         -0.02927        -0.02733        -0.02961        -0.02674        -0.02805        -0.02733        -0.02668        -0.02633
+pd_comp_low       -0.01759        -0.01453        -0.01929        -0.01687        -0.01788        -0.01773        -0.01472        -0.01899        -0.01548        -0.01948        -0.01411        -0.01988        -0.01709
+pd_fold_low       -0.02855        -0.02523        -0.02905        -0.02737        -0.02638        -0.02932        -0.02731        -0.02965        -0.02672        -0.02799        -0.02733        -0.02667        -0.02632
 powerup_nodvdd    0.0003851       0.0003235       0.0004361       0.0004439       0.0003624       0.0002954       0.000307        0.0005205       0.0002558       0.0004485       0.0003223       0.0004376       0.0004449
 powerup_ramp      9.859e-07       1.05e-06        1.02e-06        1.619e-06       1.199e-06       6.077e-07       9.64e-07        1.194e-06       7.772e-07       1.045e-06       1.05e-06        1.02e-06        1.619e-06
 psrr              72.15           71.36           72              71.03           71.63           72.28           72.66           70.92           72.48           71.09           73.36           69.6            70.17
 ref_ramp_start    6.383           6.772           6.321           6.158           6.005           7.054           6.725           6.278           6.791           6.276           6.818           6.348           6.085
 ref_start         0.2233          0.2527          0.1979          0.2338          0.2244          0.2112          0.2237          0.2191          0.2295          0.2233          0.2133          0.2361          0.2563
 vout_nominal      1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.2 to 1.2      1.199 to 1.2    1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199
-wake              2.219           2.597           2.002           2.233           2.223           2.248           2.254           2.217           2.261           2.221           2.007           2.455           2.476
-wake_overshoot    0.0001304       0.0006218       2.038e-06       0.0001875       4.251e-05       7.96e-05        9.915e-05       0.0001265       0.0001405       0.0001004       0.0001026       0.0003177       0.0005667
-wake_stretch      2.219 (missed)  2.597 (missed)  2.002 (missed)  2.233 (missed)  2.223 (missed)  2.248 (missed)  2.254 (missed)  2.217 (missed)  2.261 (missed)  2.221 (missed)  2.007 (missed)  2.455 (missed)  2.476 (missed)
+wake              2.232           2.639           2.005           2.241           2.229           2.271           2.279           2.222           2.295           2.228           2.04            2.462           2.486
+wake_overshoot    0.0001348       0.000658        2.423e-06       0.0001989       4.455e-05       8.166e-05       0.0001019       0.0001313       0.0001459       0.0001066       0.0001092       0.000317        0.0005743
+wake_stretch      2.232 (missed)  2.639 (missed)  2.005 (missed)  2.241 (missed)  2.229 (missed)  2.271 (missed)  2.279 (missed)  2.222 (missed)  2.295 (missed)  2.228 (missed)  2.04 (missed)   2.462 (missed)  2.486 (missed)
 ================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
 
 Every row is met at every corner. wake_stretch is a stretch row that the
@@ -100,7 +100,10 @@ passives, 3.0 V, 85 C, where load_release is 1.318 V against 1.32 V and
 load_rise 1.086 V against 1.08 V, and loop_gm at ff_3v6_m40 (10.45 dB
 against 10 dB). ea_gain is lowest at ss_3v0_85, where the 5 mA gate sits
 lowest. The mismatch rows (vout, ea_gain_mismatch and boost_rest) are run
-by ``signoff run`` at the three locked corners and not here.
+by ``signoff run`` at the three locked corners and not here. In the ipd
+bench at ff_3v6_m40 the operating point failed gmin and source stepping
+and was found by ngspice's transient fallback. That corner holds no ipd
+row, and the figure is listed as found.
 
 3.2 Gate swing and fast load edges
 ==========================================================================

@@ -268,7 +268,7 @@ now covers each.
 The review found no fault in the other blocks. A sequenced wake at 1 mA
 at seven corners took 1.95 to 2.44 us with no overshoot, so the boost did
 not fight the soft start there (before the 0.5 pF xcfx, which added up to
-0.22 us, see failure note 11). With dvdd at 0 V, vdd ramps of 100 ns,
+0.26 us, see failure note 11). With dvdd at 0 V, vdd ramps of 100 ns,
 1 us and 1 ms left every enable below 0.21 V and vout below 1.6 mV. In
 power-down comp and fold_l stayed above -30 mV at ff_3v6_85 and
 ff_3v6_m40. On a 10 us vdd ramp ibst tracked iref at about 0.1. The
