@@ -35,14 +35,14 @@ that covers it.
        first transistor run showed the pair is worst at 1 and 5 mA rather
        than at no load (R2-1), which the gate damping network fixes.
      - loop bench, rows loop_pm and loop_gm at 0 and 5 mA, every corner:
-       at least 65.3 degrees and 11.9 dB.
+       at least 65.1 degrees and 11.8 dB.
    * - DR2
      - vout at 3 sigma: the folding sinks' current error enters with
        gm_sink / gm1 of 1.6 or more, 38 mV at vout with L near 1 um.
      - breaks vout
      - Sinks of 88 um2 units (176 and 264 um2 a side, L = 4 um), pair
        40 um2 a device, mirror 40 um2 a unit, divider rppd 1 um wide.
-     - dc_out, 20 samples a corner and load: 1.1878 to 1.2120 V at
+     - dc_out, 20 samples a corner and load: 1.1877 to 1.2121 V at
        3 sigma, with the input offset printed beside vout.
    * - DR3
      - No load at fast-hot: the pass device needs the gate at the
@@ -85,12 +85,12 @@ that covers it.
      - eats wake margin
      - BIAS 12 and AMP 8 cycles at 20 MHz.
      - ref_start, every corner: 0.25 us at most. wake at ss_3v0_m40:
-       2.38 us.
+       2.64 us.
    * - DR8
      - The stretch wake of 1 us cannot be reached by shorter steps.
      - stretch only
      - None in this design. The wake boost is planned later.
-     - wake_stretch row, printed: 1.99 to 2.38 us.
+     - wake_stretch row, printed: 2.00 to 2.64 us.
    * - R2-1
      - At 5 mA the compensation pole pair is least damped and the loop
        gain peaks near 40 MHz with about 1 dB of gain margin.
@@ -99,8 +99,8 @@ that covers it.
        0 dB crossing at 1 and 5 mA. An rppd of 8.4 kOhm and a cap_cmim of
        1.25 pF from the gate to vdd damp the pair and leave the gate
        following vdd (failure notes 1 and 9).
-     - loop bench, loop_pm and loop_gm, every corner: 65.3 degrees and
-       11.9 dB at worst, 10.5 dB at ff_3v6_m40 (``make corners``).
+     - loop bench, loop_pm and loop_gm, every corner: 65.1 degrees and
+       11.8 dB at worst, 10.45 dB at ff_3v6_m40 (``make corners``).
    * - R2-2
      - The amplifier gain is measured with its output at 0.6 V, where the
        pass gate never sits, so a mirror that loses its cascode gain at the
@@ -160,7 +160,7 @@ are the thirteen of ``make corners`` (section 3).
      - Drain shields over the nMOS cascodes and a 100 um pass device
        (failure notes 8 and 9).
      - ea_ol at 0 and 5 mA, every review corner: 74.6 dB at worst
-       (ss_3v0_85). Row ea_gain_mismatch, 20 samples: 81.3 dB at worst.
+       (ss_3v0_85). Row ea_gain_mismatch, 10 samples a corner: 81.7 dB.
        dc_out prints gate_headroom_v (0.50 V at worst) and stack_vds_v
        (0.45 V at worst).
    * - L3

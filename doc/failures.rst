@@ -156,9 +156,8 @@ names a corner outside the locked three.
     at ff_3v6_m40 and 5 mA to 8.8 dB, under the row's 10 dB. The 0.5 pF
     xcfx also lets the boost's pull-up resist the soft start's ramp, so
     wake at ss_3v0_m40 went from 2.38 us to 2.60 us (2.64 us with the
-    holds of note 14). Both load rows now
-    hold at every review corner with 1.9 mV and 5.6 mV to spare at the
-    worst one (section 3).
+    holds of note 14). Both load rows now hold at every review corner
+    with 1.9 mV and 5.6 mV to spare at the worst one (section 3).
 
 12. **Sink finger width in the load-edge boost.** An early cut of attempt
     (a) drew each sink as one 6 um finger beside a diode of 1 um fingers.

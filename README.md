@@ -56,26 +56,32 @@ loads. The corners are tt_3v3_27, ss_3v0_m40 and ff_3v6_85.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| vout, 0 and 5 mA, mean +- 3 sigma of 20 samples | 1.164 to 1.236 V | 1.1878 to 1.2120 V | ff_3v6_85 | extracted core |
+| vout, 0 and 5 mA, mean +- 3 sigma of 20 samples | 1.164 to 1.236 V | 1.1877 to 1.2121 V | ff_3v6_85 | extracted core |
 | iq, no load | at most 120 uA | 115.6 uA | tt_3v3_27 | extracted core |
 | ipd, power-down | at most 1 uA | 0.0041 uA | ff_3v6_85 | extracted core |
-| wake, 1 mA, sequencer acting | at most 3 us | 2.38 us | ss_3v0_m40 | extracted core |
-| loop_pm, 0 and 5 mA | at least 45 deg | 65.3 deg | ff_3v6_85, 0 mA | extracted core |
+| wake, 1 mA, sequencer acting | at most 3 us | 2.64 us | ss_3v0_m40 | extracted core |
+| loop_pm, 0 and 5 mA | at least 45 deg | 65.1 deg | ff_3v6_85, 0 mA | extracted core |
 | psrr at 10 kHz, 1 mA | at least 40 dB | 71.4 dB | ss_3v0_m40 | extracted core |
 | ea_gain | at least 60 dB | 82.4 dB | ff_3v6_85 | extracted core |
 | function_typical, vout at ready | 1.164 to 1.236 V | 1.199 V | tt_3v3_27 | extracted core |
-| function, vout at ready | 1.164 to 1.236 V | 1.198 V | ss_3v0_m40 | extracted core |
+| function, vout at ready | 1.164 to 1.236 V | 1.197 V | ss_3v0_m40 | extracted core |
 | ref_start | at most 1 us | 0.25 us | ss_3v0_m40 | extracted core |
-| loop_gm (project row) | at least 10 dB | 11.9 dB | ff_3v6_85, 5 mA | extracted core |
+| loop_gm (project row) | at least 10 dB | 11.8 dB | ff_3v6_85, 5 mA | extracted core |
 | wake_overshoot (project row) | at most 120 mV | 0 mV | every corner | extracted core |
 | powerup_ramp, powerup_nodvdd (project rows) | at most 0.3 V | 0.4 mV | ff_3v6_85 | schematic |
-| ea_gain_mismatch, 20 samples (project row) | at least 60 dB | 81.3 dB | ss_3v0_m40 | extracted core |
+| ea_gain_mismatch, 10 samples (project row) | at least 60 dB | 81.7 dB | ff_3v6_85 | extracted core |
 | ref_ramp_start, 10 us vdd ramp (project row) | at most 8.3 us | 6.77 us | ss_3v0_m40 | extracted core |
 | pd_comp_low, pd_fold_low (project rows) | at least -0.3 V | -0.019 V, -0.029 V | ff_3v6_85 | extracted core |
-| load_release, 5 to 0 mA in 100 ns (project row) | at most 1.32 V | 1.290 V | ff_3v6_85 | extracted core |
-| load_rise, 0 to 5 mA in 100 ns (project row) | at least 1.08 V | 1.107 V | ss_3v0_m40 | extracted core |
-| wake_stretch (stretch) | at most 1 us | 2.38 us, missed | ss_3v0_m40 | extracted core |
+| boost_rest, 20 samples (project row) | at most 0.3 V | 0.148 V | ff_3v6_85, 5 mA | extracted core |
+| load_release, 5 to 0 mA in 100 ns (project row) | at most 1.32 V | 1.294 V | ss_3v0_m40 | extracted core |
+| load_rise, 0 to 5 mA in 100 ns (project row) | at least 1.08 V | 1.108 V | ss_3v0_m40 | extracted core |
+| wake_stretch (stretch) | at most 1 us | 2.64 us, missed | ss_3v0_m40 | extracted core |
 | ea_ugbw into 5 pF (stretch) | at least 3 MHz | 5.51 MHz | ss_3v0_m40 | extracted core |
+
+In one ea_ol run (tt_3v3_27, mismatch sample 3) ngspice found the
+operating point only by its transient fallback, and signoff says so in a
+note. That sample's gain, 83.3 dB, lies among the other samples' at
+tt_3v3_27.
 
 Load edges faster than 100 ns are outside the rows. With 10 ns edges vout
 reaches 2.10 V on release and 0.80 V on rise at worst over the review
