@@ -32,14 +32,16 @@ xco4    vout    vss      cap_cmim w=91u l=91u
 
 * load-edge boost
 * The amplifier's mirror moves the gate at about 9 mV/ns, and a 5 mA edge in 100 ns
-* needs about 0.9 V of gate swing. A small second pair compares fb with
-* vref_ss and, once fb is more than a few mV off, mirrors the excess of one
-* side into the gate. Each side feeds a sink of 9/16 of the tail, so that at
-* rest both output mirrors carry no current and the loop's DC error and gain
-* are untouched. vref_ss carries the soft start, so a wake ramp is not an
-* error here. The dead zone is only 1/8 of the side current wide, so the
-* tail, its copy and the sinks are 8 um long: at L = 2 um the mismatch of
-* these mirrors alone closed it, and the loop limit-cycled at no load.
+* needs about 0.9 V of gate swing. A small second pair compares fbx, a copy
+* of fb that vout drives through xcfx, with vref_ss and, once it is more
+* than a few mV off, mirrors the excess of one side into the gate. Each side
+* feeds a sink of 9/16 of the tail, so that at rest both output mirrors
+* carry no current and the loop's DC error and gain are untouched. The dead
+* zone is only 1/8 of the side current wide, so the tail, its copy and the
+* sinks are 8 um long: at L = 2 um the mismatch of these mirrors alone
+* closed it, and the loop limit-cycled at no load. fbx leads fb on the soft
+* start's ramp, so the pull-up resists the ramp and costs about 0.25 us of
+* wake at slow MOS, -40 C.
 xbr     ibst    ibst     vdd  vdd  sg13_hv_pmos w=4u l=8u ng=1      $ 1 uA from ref_beta, L=8u for matching
 xben    ten     pass_en_b vdd vdd  sg13_hv_pmos w=2u l=0.4u ng=1    $ switch only, the boost is off with the pass device
 xbt     tail    ibst     ten  vdd  sg13_hv_pmos w=8u l=8u ng=2      $ 2 uA tail, two units of xbr
