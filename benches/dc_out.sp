@@ -28,17 +28,12 @@ let stack_vds = v(xldo.gate) - v(xldo.comp)
 let gate_vsg = v(vdd) - v(xldo.gate)
 meas tran offset_v avg input_error from=3u to=4u
 meas tran gate_headroom_v avg gate_vsg from=3u to=4u
-meas tran vout_pp_v pp v(vout) from=2u to=4u
-let vout_ripple_mv = vout_pp_v * 1000
-print vout_ripple_mv
 
 * load-edge boost at rest
 * Both mirror inputs must sit well below threshold, so that neither output
-* mirror conducts. The higher of the two is the figure.
-meas tran boost_na_v avg v(xldo.xpass.na) from=3u to=4u
-meas tran boost_nb_v avg v(xldo.xpass.nb) from=3u to=4u
-let boost_rest_v = (boost_na_v + boost_nb_v + abs(boost_na_v - boost_nb_v)) / 2
-print boost_rest_v
+* mirror conducts.
+meas tran boost_down_v avg v(xldo.xpass.na) from=3u to=4u
+meas tran boost_up_v avg v(xldo.xpass.nb) from=3u to=4u
 
 * gate against the amplifier's swing
 * Top: Vsd of the pMOS output cascode. Bottom: Vds of the nMOS cascode and

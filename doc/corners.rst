@@ -99,8 +99,9 @@ design does not reach. The closest margins are at slow MOS with wcs
 passives, 3.0 V, 85 C, where load_release is 1.318 V against 1.32 V and
 load_rise 1.086 V against 1.08 V, and loop_gm at ff_3v6_m40 (10.45 dB
 against 10 dB). ea_gain is lowest at ss_3v0_85, where the 5 mA gate sits
-lowest. The mismatch rows (vout, ea_gain_mismatch and boost_rest) are run
-by ``signoff run`` at the three locked corners and not here. In the ipd
+lowest. The mismatch rows (vout, ea_gain_mismatch, boost_down_rest and
+boost_up_rest) are run by ``signoff run`` at the three locked corners and
+not here. In the ipd
 bench at ff_3v6_m40 the operating point failed gmin and source stepping
 and was found by ngspice's transient fallback. That corner holds no ipd
 row, and the figure is listed as found.

@@ -245,8 +245,8 @@ now covers each.
      - breaks vout
      - The boost's tail, its copy and its sinks went from L = 2 um to
        L = 8 um (failure note 13).
-     - Row boost_rest, 20 samples at each of the three corners, 0 and
-       5 mA: 0.148 V at worst. The two seed-5 cases, rerun by hand:
+     - Rows boost_down_rest and boost_up_rest, 20 samples at each of the
+       three corners, 0 and 5 mA: 0.148 V at worst. The two seed-5 cases, rerun by hand:
        4 pV at most.
    * - R4-2
      - load_rise at slow MOS with wcs passives, 3.0 V, 85 C, a corner

@@ -178,10 +178,10 @@ names a corner outside the locked three.
     sinks mismatch by more than that. With the tail, its copy, the sink
     reference and the sinks at L = 8 um, every one of the 12 seeds at
     ss_3v0_m40, ff_3v6_m40 and ff_3v6_85 keeps both inputs at 0.16 V or
-    less, and the two seed-5 cases swing by 4 pV at most. The row
-    boost_rest now holds the higher input at 0.3 V or less in every
-    mismatch sample at the three corners, at 0 and 5 mA (0.148 V at
-    worst).
+    less, and the two seed-5 cases swing by 4 pV at most. The rows
+    boost_down_rest and boost_up_rest now hold each input at 0.3 V or
+    less in every mismatch sample at the three corners, at 0 and 5 mA
+    (0.148 V at worst).
 
 14. **Power-down operating point.** After the boost's mirrors went to
     L = 8 um, the wake bench's operating point at ss_3v0_m40, tt_3v3_27,

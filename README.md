@@ -72,7 +72,7 @@ loads. The corners are tt_3v3_27, ss_3v0_m40 and ff_3v6_85.
 | ea_gain_mismatch, 10 samples (project row) | at least 60 dB | 81.7 dB | ff_3v6_85 | extracted core |
 | ref_ramp_start, 10 us vdd ramp (project row) | at most 8.3 us | 6.77 us | ss_3v0_m40 | extracted core |
 | pd_comp_low, pd_fold_low (project rows) | at least -0.3 V | -0.019 V, -0.029 V | ff_3v6_85 | extracted core |
-| boost_rest, 20 samples (project row) | at most 0.3 V | 0.148 V | ff_3v6_85, 5 mA | extracted core |
+| boost_down_rest, boost_up_rest, 20 samples (project rows) | at most 0.3 V | 0.148 V, 0.148 V | ff_3v6_85 | extracted core |
 | load_release, 5 to 0 mA in 100 ns (project row) | at most 1.32 V | 1.294 V | ss_3v0_m40 | extracted core |
 | load_rise, 0 to 5 mA in 100 ns (project row) | at least 1.08 V | 1.108 V | ss_3v0_m40 | extracted core |
 | wake_stretch (stretch) | at most 1 us | 2.64 us, missed | ss_3v0_m40 | extracted core |
