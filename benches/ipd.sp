@@ -19,9 +19,17 @@ vdvdd   dvdd   0  {dvdd}
 vref    vref0  0  0.6
 rref    vref0  vref  1k
 
-vclk    clk    0  pulse(0 {dvdd} 0 1n 1n 24n 50n 80)
-vrst    rst_n  0  pwl(0 {dvdd} 20n {dvdd} 21n 0 80n 0 81n {dvdd})
-ven     en     0  pwl(0 0 200n 0 201n {dvdd} 4.3u {dvdd} 4.301u 0)
+vclk    clk0   0  pulse(0 {dvdd} 0 1n 1n 24n 50n 80)
+vrst    rst0   0  pwl(0 {dvdd} 20n {dvdd} 21n 0 80n 0 81n {dvdd})
+ven     en0    0  pwl(0 0 200n 0 201n {dvdd} 4.3u {dvdd} 4.301u 0)
+
+* host drivers
+rclk    clk0   clk    500
+rrst    rst0   rst_n  500
+ren     en0    en     500
+cclk    clk    0  0.5p
+crst    rst_n  0  0.5p
+cen     en     0  0.5p
 
 xtop    vdd 0 dvdd vref clk rst_n en ready vout  ldo_top
 
@@ -40,23 +48,26 @@ cload   vout   0  10p
 * ---------------------------------------------------------------------------
 
 .control
-save v(dvdd) v(clk) v(en) v(ready) v(vout) v(xtop.pass_en) i(vvdd)
+save v(dvdd) v(clk) v(en) v(ready) v(vout) v(xtop.pass_en) i(vvdd) i(vdvdd)
 save v(xtop.xldo.comp) v(xtop.xldo.xea.xamp_fold_l)
 tran 1n 12u 0 2n
 
-let ivdd = -i(vvdd)
+let ivdd  = -i(vvdd)
+let idvdd = -i(vdvdd)
 meas tran ivdd_off   avg ivdd from=10u to=12u
+meas tran idvdd_off  avg idvdd from=10u to=12u
 meas tran vout_on    find v(vout) at=4.25u
 meas tran vout_off   find v(vout) at=12u
 meas tran ready_on   find v(ready) at=4.25u
 meas tran pass_off   find v(xtop.pass_en) at=12u
 
 let ipd_ua     = ivdd_off * 1e6
+let ipd_dvdd_ua = idvdd_off * 1e6
 let vout_on_v  = vout_on
 let vout_off_v = vout_off
 let ready_on_v = ready_on
 let pass_off_v = pass_off
-print ipd_ua vout_on_v vout_off_v ready_on_v pass_off_v
+print ipd_ua ipd_dvdd_ua vout_on_v vout_off_v ready_on_v pass_off_v
 
 * folding nodes at power-down, pulled down through Cc by the discharge
 * (fold_l by its extracted name)

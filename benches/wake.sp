@@ -18,9 +18,17 @@ vdvdd   dvdd   0  {dvdd}
 vref    vref0  0  0.6
 rref    vref0  vref  1k
 
-vclk    clk    0  pulse(0 {dvdd} 0 1n 1n 24n 50n)
-vrst    rst_n  0  pwl(0 {dvdd} 20n {dvdd} 21n 0 80n 0 81n {dvdd})
-ven     en     0  pwl(0 0 200n 0 201n {dvdd})
+vclk    clk0   0  pulse(0 {dvdd} 0 1n 1n 24n 50n)
+vrst    rst0   0  pwl(0 {dvdd} 20n {dvdd} 21n 0 80n 0 81n {dvdd})
+ven     en0    0  pwl(0 0 200n 0 201n {dvdd})
+
+* host drivers
+rclk    clk0   clk    500
+rrst    rst0   rst_n  500
+ren     en0    en     500
+cclk    clk    0  0.5p
+crst    rst_n  0  0.5p
+cen     en     0  0.5p
 
 xtop    vdd 0 dvdd vref clk rst_n en ready vout  ldo_top
 

@@ -6,7 +6,7 @@
 .include ldo.sp
 
 .subckt ldo_top vdd vss dvdd vref clk rst_n en ready vout
-xseq dvdd vss clk rst_n en ready bias_en amp_en pass_en sequencer
+xseq dvdd vss clk rst_n en dvdd ready bias_en amp_en pass_en sequencer
 xldo vdd vss dvdd vref bias_en amp_en pass_en fb fb vout ldo
 
 * wire loads

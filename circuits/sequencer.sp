@@ -2,14 +2,28 @@
 * sequencer.sp   wake_seq in d_cosim with dvdd output buffers
 * ---------------------------------------------------------------------------
 
-.subckt sequencer dvdd vss clk rst_n en ready bias_en amp_en pass_en
+.subckt sequencer dvdd vss clk rst_n en vdd_ok ready bias_en amp_en pass_en
+
+* ---------------------------------------------------------------------------
+* Input cells
+* ---------------------------------------------------------------------------
+
+xin_clk    clk_b    clk    dvdd vss sg13g2_buf_1
+xin_rst    rst_n_b  rst_n  dvdd vss sg13g2_buf_1
+xin_en     en_b     en     dvdd vss sg13g2_buf_1
+xin_vddok  vdd_ok_b vdd_ok dvdd vss sg13g2_buf_1
+
+xc_clk_b    clk_b    vss cparasitic c=2f
+xc_rst_n_b  rst_n_b  vss cparasitic c=2f
+xc_en_b     en_b     vss cparasitic c=2f
+xc_vdd_ok_b vdd_ok_b vss cparasitic c=2f
 
 * ---------------------------------------------------------------------------
 * Inputs to the event domain
 * ---------------------------------------------------------------------------
 
 * One threshold at mid-rail, so a slow edge never shows the logic an unknown
-aclk   [clk rst_n en] [clk_d rst_n_d en_d] sequencer_in
+aclk   [clk_b rst_n_b en_b vdd_ok_b] [clk_d rst_n_d en_d vdd_ok_d] sequencer_in
 .model sequencer_in adc_bridge in_low={dvdd/2} in_high={dvdd/2}
 
 * ---------------------------------------------------------------------------
@@ -17,7 +31,7 @@ aclk   [clk rst_n en] [clk_d rst_n_d en_d] sequencer_in
 * ---------------------------------------------------------------------------
 
 * The first node of each vector is its most significant bit
-alogic [en_d rst_n_d clk_d] [ready_d pass_en_d amp_en_d bias_en_d] wake_seq_icarus
+alogic [vdd_ok_d en_d rst_n_d clk_d] [ready_d pass_en_d amp_en_d bias_en_d] wake_seq_icarus
 .model wake_seq_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake_seq.vvp"]
 
 * ---------------------------------------------------------------------------

@@ -12,6 +12,7 @@ module wake_seq #(
     input  logic clk,
     input  logic rst_n,
     input  logic en,
+    input  logic vdd_ok,
     output logic bias_en,
     output logic amp_en,
     output logic pass_en,
@@ -34,9 +35,11 @@ module wake_seq #(
 
     typedef logic [COUNT_WIDTH-1:0] count_t;
 
-    // en low clears everything without a clock, so power-down works with clk stopped
+    // en low clears everything without a clock, so power-down works with clk stopped.
+    // vdd_ok low (vdd below range) clears the same way, so a supply dip restarts
+    // the whole sequence, soft start included, once vdd is back.
     logic clear_n;
-    assign clear_n = rst_n & en;
+    assign clear_n = rst_n & en & vdd_ok;
 
     // en synchroniser
     logic [1:0] sync;

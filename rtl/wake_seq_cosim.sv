@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 // d_cosim maps its first node to the most significant bit of a vector, so the
-// instance lists [en rst_n clk] and [ready pass_en amp_en bias_en] in this order.
+// instance lists [vdd_ok en rst_n clk] and [ready pass_en amp_en bias_en] in this order.
 module wake_seq_cosim (
-    input  logic [2:0] din,
+    input  logic [3:0] din,
     output logic [3:0] dout
 );
 
@@ -15,6 +15,7 @@ module wake_seq_cosim (
         .clk     (din[0]),
         .rst_n   (din[1]),
         .en      (din[2]),
+        .vdd_ok  (din[3]),
         .bias_en (dout[0]),
         .amp_en  (dout[1]),
         .pass_en (dout[2]),
