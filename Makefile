@@ -12,7 +12,7 @@ GMID_DECKS := gmid_nmos gmid_pmos pass_ff85 pass_ss_m40 pass_tt27
 CORE       := signoff/ea_core.toml
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl gmid layout layout-rules extract sim corners test signoff
+.PHONY: all rtl gmid layout layout-rules extract sim corners sweeps test signoff
 
 all: rtl
 
@@ -68,7 +68,10 @@ extract: layout
 sim: rtl
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || \
 	  { echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
-	signoff sim $(CONFIG) wake --corner $(CORNER)
+	signoff sim $(CONFIG) wake --corner $(CORNER) --out build/sim
+	$(PYTHON) scripts/plot_wake.py build/sim/spec/wake/$(CORNER)_iload_0.001/wake.txt \
+	  build/wake_$(CORNER).png --title "wake at $(CORNER), 1 mA, transistors"
+	@echo "wake plot: build/wake_$(CORNER).png"
 
 # ---------------------------------------------------------------------------
 # Review corners, outside CI
@@ -96,3 +99,17 @@ test: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Long sweeps, outside CI
+# ---------------------------------------------------------------------------
+# Every table is written, misses and failed runs too, and the target then fails.
+
+SWEEPS         := review/sweeps.toml
+SWEEP_CORNERS  := $(shell echo $(CORNERS) | tr ' ' ,)
+
+sweeps: rtl
+	rm -rf build/sweeps
+	signoff sim $(SWEEPS) line_sweep --corner $(SWEEP_CORNERS) --at iload=0.0,0.001,0.005 -j 4 --out build/sweeps/line; \
+	signoff sim $(SWEEPS) load_sweep --corner $(SWEEP_CORNERS) -j 4 --out build/sweeps/load; \
+	$(PYTHON) scripts/sweep_report.py build/sweeps --corners $(SWEEP_CORNERS) --out doc/sweeps --command "make sweeps"

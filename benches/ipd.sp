@@ -21,7 +21,7 @@ rref    vref0  vref  1k
 
 vclk    clk0   0  pulse(0 {dvdd} 0 1n 1n 24n 50n 80)
 vrst    rst0   0  pwl(0 {dvdd} 20n {dvdd} 21n 0 80n 0 81n {dvdd})
-ven     en0    0  pwl(0 0 200n 0 201n {dvdd} 4.3u {dvdd} 4.301u 0)
+ven     en0    0  pwl(0 0 202n 0 203n {dvdd} 4.3u {dvdd} 4.301u 0)
 
 * host drivers
 rclk    clk0   clk    500

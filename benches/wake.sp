@@ -12,6 +12,8 @@ wake: sequenced wake of the regulator from the en edge, 1 mA
 * ---------------------------------------------------------------------------
 * rst_n starts high and pulses low: the cosim outputs are unknown until the
 * logic sees a reset edge, and a reset held low from time 0 has none.
+* en rises 2 ns after a clock edge, which the synchroniser just misses, so
+* the wake includes its longest wait.
 
 vvdd    vdd    0  {vdd}
 vdvdd   dvdd   0  {dvdd}
@@ -20,7 +22,7 @@ rref    vref0  vref  1k
 
 vclk    clk0   0  pulse(0 {dvdd} 0 1n 1n 24n 50n)
 vrst    rst0   0  pwl(0 {dvdd} 20n {dvdd} 21n 0 80n 0 81n {dvdd})
-ven     en0    0  pwl(0 0 200n 0 201n {dvdd})
+ven     en0    0  pwl(0 0 202n 0 203n {dvdd})
 
 * host drivers
 rclk    clk0   clk    500
@@ -55,7 +57,7 @@ set wr_vecnames
 save v(dvdd) v(en) v(ready) v(vout) v(xtop.bias_en) v(xtop.amp_en) v(xtop.pass_en)
 tran 0.5n 5.2u 0 0.5n
 
-wrdata wake.txt v(en) v(ready) v(vout)
+wrdata wake.txt v(en) v(ready) v(vout) v(xtop.bias_en) v(xtop.amp_en) v(xtop.pass_en)
 
 * enable edges after en
 let half_dvdd = v(dvdd)[0] / 2

@@ -21,7 +21,7 @@ class SettleError(Exception):
     pass
 
 
-def read_waveform(path):
+def read_waveform(path, columns=COLUMNS):
     if not os.path.isfile(path):
         raise SettleError(f"{path}: no such file")
     with open(path) as handle:
@@ -32,7 +32,7 @@ def read_waveform(path):
     names = lines[0].split()
     if names[0] != "time":
         raise SettleError(f"{path}: the first line names no time column: {lines[0].strip()}")
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise SettleError(f"{path}: no column {', '.join(missing)}")
 
@@ -54,7 +54,7 @@ def read_waveform(path):
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
         raise SettleError(f"{path}: time does not rise")
-    return {"time": time, **{name: table[:, names.index(name)] for name in COLUMNS}}
+    return {"time": time, **{name: table[:, names.index(name)] for name in columns}}
 
 
 def rising_edge(time, signal, level, after, name):
