@@ -12,7 +12,7 @@ GMID_DECKS := gmid_nmos gmid_pmos pass_ff85 pass_ss_m40 pass_tt27
 CORE       := signoff/ea_core.toml
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl gmid layout layout-rules extract sim corners sweeps test signoff
+.PHONY: all rtl gmid layout layout-rules extract sim corners sweeps datasheet-plots test signoff
 
 all: rtl
 
@@ -113,3 +113,8 @@ sweeps: rtl
 	signoff sim $(SWEEPS) line_sweep --corner $(SWEEP_CORNERS) --at iload=0.0,0.001,0.005 -j 4 --out build/sweeps/line; \
 	signoff sim $(SWEEPS) load_sweep --corner $(SWEEP_CORNERS) -j 4 --out build/sweeps/load; \
 	$(PYTHON) scripts/sweep_report.py build/sweeps --corners $(SWEEP_CORNERS) --out doc/sweeps --command "make sweeps"
+
+# Curves of the datasheet from the benches at the three corners
+datasheet-plots: rtl
+	signoff sim $(CONFIG) loop psrr load_step noise --corner $(SWEEP_CORNERS) --samples 0 -j 4 --out build/datasheet
+	$(PYTHON) scripts/datasheet_plots.py build/datasheet --corners $(SWEEP_CORNERS) --out doc/img

@@ -54,6 +54,10 @@ let release_band = abs(v(vout) - release_final) - 0.01 * release_final
 meas tran release_settle when release_band=0 cross=last from=3u to=7u
 let release_settle_us = (release_settle - 3u) * 1e6
 print release_settle_us
+
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.txt v(vout)
 .endc
 
 .end

@@ -29,6 +29,11 @@ let psrr_10k_db = -gain_10k_db
 let psrr_100k_db = -gain_100k_db
 let psrr_1meg_db = -gain_1meg_db
 print psrr_10k_db psrr_100k_db psrr_1meg_db
+
+set wr_singlescale
+set wr_vecnames
+let rejection_db = -vdb(vout)
+wrdata psrr.txt rejection_db
 .endc
 
 .end

@@ -21,7 +21,7 @@ class SettleError(Exception):
     pass
 
 
-def read_waveform(path, columns=COLUMNS):
+def read_waveform(path, columns=COLUMNS, scale="time"):
     if not os.path.isfile(path):
         raise SettleError(f"{path}: no such file")
     with open(path) as handle:
@@ -30,8 +30,8 @@ def read_waveform(path, columns=COLUMNS):
         raise SettleError(f"{path}: empty")
 
     names = lines[0].split()
-    if names[0] != "time":
-        raise SettleError(f"{path}: the first line names no time column: {lines[0].strip()}")
+    if names[0] != scale:
+        raise SettleError(f"{path}: the first line names no {scale} column: {lines[0].strip()}")
     missing = [name for name in columns if name not in names]
     if missing:
         raise SettleError(f"{path}: no column {', '.join(missing)}")
@@ -53,8 +53,8 @@ def read_waveform(path, columns=COLUMNS):
         raise SettleError(f"{path}: a value is not finite")
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
-        raise SettleError(f"{path}: time does not rise")
-    return {"time": time, **{name: table[:, names.index(name)] for name in columns}}
+        raise SettleError(f"{path}: {scale} does not rise")
+    return {scale: time, **{name: table[:, names.index(name)] for name in columns}}
 
 
 def rising_edge(time, signal, level, after, name):

@@ -1,0 +1,39 @@
+noise: output noise density and integrated noise, 1 mA, enables held high
+* ---------------------------------------------------------------------------
+* noise.sp   output noise from .noise, 10 Hz to 10 MHz
+* ---------------------------------------------------------------------------
+
+.include ../circuits/ldo.sp
+
+.param iload=0.001
+
+* supplies, reference, enables
+* The reference is taken as quiet, so the figures are the regulator's own.
+vvdd   vdd   0 {vdd} ac 1
+vdvdd  dvdd  0 {dvdd}
+vref   vref0 0 0.6
+rref   vref0 vref 1k
+xldo   vdd 0 dvdd vref dvdd dvdd dvdd fb fb vout ldo
+
+* load
+iload  vout 0 {iload}
+cload  vout 0 10p
+
+.control
+noise v(vout) vvdd dec 20 10 10meg
+setplot noise1
+* 20 points a decade from 10 Hz, so 10 kHz is point 60
+let f_10k = frequency[60]
+let noise_10k_nv = onoise_spectrum[60] * 1e9
+print f_10k
+setplot noise2
+let noise_rms_uv = onoise_total * 1e6
+print noise_rms_uv
+setplot noise1
+print noise_10k_nv
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
+.endc
+
+.end
