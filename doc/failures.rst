@@ -192,3 +192,13 @@ names a corner outside the locked three.
     ss_3v0_m40). Holds now pull ten to vss and ibst to vdd while pass_en
     is low, and the operating point converges directly. ibst then takes
     ref_beta's 1 uA through its hold between the bias step and release.
+
+15. **en raced a clock edge in the wake bench.** The wake bench raised en
+    at 200 ns, the instant of a rising clock edge, so which edge the
+    synchroniser caught was decided by sub-nanosecond delays. Once clk and
+    en went through source resistances and the kit's input cells, the
+    first flop missed that edge and the wake at ss_3v0_m40 rose from 2.64
+    to 2.69 us. Neither figure was wrong, but the bench did not say which
+    phase it measured. en now rises 2 ns after a clock edge in the wake,
+    ipd and vdd_dip benches, the phase that the synchroniser just misses,
+    so every wake figure includes its longest wait.
