@@ -28,6 +28,21 @@ build/wake_seq.vvp: rtl/wake_seq.sv rtl/wake_seq_cosim.sv
 	iverilog -g2012 -s wake_seq_cosim -o $@ $^
 
 # ---------------------------------------------------------------------------
+# Sequencer checks: reset test, logic bench and OpenROAD flow
+# ---------------------------------------------------------------------------
+
+.PHONY: reset-test logic-bench flow
+
+reset-test:
+	$(PYTHON) scripts/logic_bench.py reset
+
+logic-bench:
+	$(PYTHON) scripts/logic_bench.py logic
+
+flow:
+	flow/run.sh
+
+# ---------------------------------------------------------------------------
 # gm/Id curves and the pass device rule
 # ---------------------------------------------------------------------------
 

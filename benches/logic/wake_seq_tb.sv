@@ -1,0 +1,484 @@
+// ---------------------------------------------------------------------------
+// wake_seq_tb.sv   self-checking sequencer bench around ldo_model
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module wake_seq_tb;
+
+    // -----------------------------------------------------------------------
+    // Settings
+    // -----------------------------------------------------------------------
+
+    localparam int  BIAS_CYCLES    = 12;
+    localparam int  AMP_CYCLES     = 8;
+    localparam int  RELEASE_CYCLES = 36;
+    localparam real BAND           = 0.01;
+    localparam real SAMPLE_NS      = 5.0;
+    localparam real SETTLE_NS      = 5000.0;
+
+    localparam logic [3:0] OFF     = 4'b0000;
+    localparam logic [3:0] BIAS    = 4'b0001;
+    localparam logic [3:0] AMP     = 4'b0011;
+    localparam logic [3:0] RELEASE = 4'b0111;
+    localparam logic [3:0] READY   = 4'b1111;
+
+    real   clk_mhz = 20.0;
+    real   vdd     = 3.3;
+    real   iload   = 1.0e-3;
+    string tests   = "all";
+    real   period;
+
+    // -----------------------------------------------------------------------
+    // Sequencer and model
+    // -----------------------------------------------------------------------
+
+    logic clk    = 1'b0;
+    logic rst_n  = 1'b1;
+    logic en     = 1'b0;
+    logic vdd_ok = 1'b1;
+    logic bias_en, amp_en, pass_en, ready;
+    real  vout;
+
+    wake_seq dut (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .en      (en),
+        .vdd_ok  (vdd_ok),
+        .bias_en (bias_en),
+        .amp_en  (amp_en),
+        .pass_en (pass_en),
+        .ready   (ready)
+    );
+
+    ldo_model model (
+        .bias_en (bias_en),
+        .amp_en  (amp_en),
+        .pass_en (pass_en),
+        .vdd     (vdd),
+        .iload   (iload),
+        .vout    (vout)
+    );
+
+    logic [3:0] code;
+    assign code = {ready, pass_en, amp_en, bias_en};
+
+    // -----------------------------------------------------------------------
+    // Clock, stopped low while clock_on is cleared
+    // -----------------------------------------------------------------------
+
+    bit clock_on = 1'b1;
+
+    initial begin
+        void'($value$plusargs("clk_mhz=%f", clk_mhz));
+        void'($value$plusargs("vdd=%f", vdd));
+        void'($value$plusargs("iload=%f", iload));
+        void'($value$plusargs("tests=%s", tests));
+        period = 1000.0 / clk_mhz;
+        forever begin
+            #(period / 2);
+            clk = clock_on ? ~clk : 1'b0;
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Failures
+    // -----------------------------------------------------------------------
+
+    int    failures = 0;
+    string test     = "start";
+
+    task automatic fail(input string message);
+        failures++;
+        $display("logic: %s: %s (at %0.1f ns)", test, message, $realtime);
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Monitors
+    // -----------------------------------------------------------------------
+
+    // Edge times of each output
+    realtime rise_time [4];
+    realtime fall_time [4];
+
+    initial for (int i = 0; i < 4; i++) begin
+        rise_time[i] = -1.0;
+        fall_time[i] = -1.0;
+    end
+
+    always @(posedge bias_en) rise_time[0] = $realtime;
+    always @(posedge amp_en)  rise_time[1] = $realtime;
+    always @(posedge pass_en) rise_time[2] = $realtime;
+    always @(posedge ready)   rise_time[3] = $realtime;
+    always @(negedge bias_en) fall_time[0] = $realtime;
+    always @(negedge amp_en)  fall_time[1] = $realtime;
+    always @(negedge pass_en) fall_time[2] = $realtime;
+    always @(negedge ready)   fall_time[3] = $realtime;
+
+    // Legal codes only, once the first reset has cleared the state
+    bit watching = 1'b0;
+
+    always @(code) begin
+        if (watching && code !== OFF && code !== BIAS && code !== AMP && code !== RELEASE && code !== READY)
+            fail($sformatf("illegal output code %b (ready pass_en amp_en bias_en)", code));
+    end
+
+    // vout while ready is high, judged once the final value is known
+    real vout_final = 0.0;
+    real vout_ready_low, vout_ready_high;
+    bit  ready_seen = 1'b0;
+
+    always @(posedge ready) begin
+        vout_ready_low  = vout;
+        vout_ready_high = vout;
+        ready_seen      = 1'b1;
+    end
+
+    always #(SAMPLE_NS) begin
+        if (ready === 1'b1) begin
+            if (vout < vout_ready_low)  vout_ready_low  = vout;
+            if (vout > vout_ready_high) vout_ready_high = vout;
+        end
+    end
+
+    task automatic check_ready_band();
+        real low_limit  = vout_final * (1.0 - BAND);
+        real high_limit = vout_final * (1.0 + BAND);
+        if (!ready_seen)
+            return;
+        if (vout_ready_low < low_limit)
+            fail($sformatf("ready high with vout at %0.4f V, below %0.4f V", vout_ready_low, low_limit));
+        if (vout_ready_high > high_limit)
+            fail($sformatf("ready high with vout at %0.4f V, above %0.4f V", vout_ready_high, high_limit));
+        ready_seen = 1'b0;
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Helpers
+    // -----------------------------------------------------------------------
+
+    // Move to a point a third of a period after a rising clock edge, away from
+    // both edges, so that an asynchronous input never races the clock.
+    task automatic off_edge();
+        @(posedge clk);
+        #(period / 3);
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+        #(period / 3);
+    endtask
+
+    // First rise of an output after a given time, or -1 after the limit
+    task automatic wait_rise(input int index, input realtime after, input realtime limit,
+                             output realtime instant);
+        while (rise_time[index] <= after && $realtime < after + limit)
+            #1;
+        instant = (rise_time[index] > after) ? rise_time[index] : -1.0;
+    endtask
+
+    function automatic bit near(input realtime measured, input real expected, input real tolerance);
+        return (measured - expected) < tolerance && (expected - measured) < tolerance;
+    endfunction
+
+    // Step lengths within a hundredth of a cycle, which absorbs the clock's
+    // rounding to whole picoseconds
+    function automatic bit lasts(input realtime measured, input int count);
+        return near(measured, count * period, period / 100);
+    endfunction
+
+    // Full sequence from the release of the last clearing input at start
+    task automatic check_sequence(input realtime start);
+        realtime t_bias, t_amp, t_pass, t_ready;
+        realtime limit = (RELEASE_CYCLES + 10) * period;
+
+        wait_rise(0, start, 10 * period, t_bias);
+        if (t_bias < 0) begin
+            fail("bias_en never rose");
+            return;
+        end
+        if (t_bias - start <= 2 * period || t_bias - start > 3 * period + period / 100)
+            fail($sformatf("bias_en rose %0.2f cycles after the start, not 2 to 3",
+                           (t_bias - start) / period));
+
+        wait_rise(1, t_bias, limit, t_amp);
+        if (t_amp < 0) begin
+            fail("amp_en never rose");
+            return;
+        end
+        if (!lasts(t_amp - t_bias, BIAS_CYCLES))
+            fail($sformatf("BIAS lasted %0.2f cycles, not %0d", (t_amp - t_bias) / period, BIAS_CYCLES));
+
+        wait_rise(2, t_amp, limit, t_pass);
+        if (t_pass < 0) begin
+            fail("pass_en never rose");
+            return;
+        end
+        if (!lasts(t_pass - t_amp, AMP_CYCLES))
+            fail($sformatf("AMP lasted %0.2f cycles, not %0d", (t_pass - t_amp) / period, AMP_CYCLES));
+
+        wait_rise(3, t_pass, limit, t_ready);
+        if (t_ready < 0) begin
+            fail("ready never rose");
+            return;
+        end
+        if (!lasts(t_ready - t_pass, RELEASE_CYCLES))
+            fail($sformatf("RELEASE lasted %0.2f cycles, not %0d", (t_ready - t_pass) / period, RELEASE_CYCLES));
+        if (code !== READY)
+            fail($sformatf("outputs %b after the sequence, not READY", code));
+    endtask
+
+    // Every output that was high falls in the same time step as the cause
+    task automatic check_cleared(input string cause, input logic [3:0] previous, input realtime instant);
+        if (code !== OFF) begin
+            fail($sformatf("outputs %b after %s fell, not all low", code, cause));
+            return;
+        end
+        for (int i = 0; i < 4; i++) begin
+            if (previous[i] && !near(fall_time[i], instant, 0.001))
+                fail($sformatf("output %0d fell %0.3f ns after %s", i, fall_time[i] - instant, cause));
+        end
+        if (dut.state !== OFF || dut.count !== '0 || dut.sync !== 2'b00)
+            fail($sformatf("state %b, count %0d, synchroniser %b after %s fell, not OFF",
+                           dut.state, dut.count, dut.sync, cause));
+    endtask
+
+    // Outputs stay low for a number of cycles
+    task automatic hold_low(input string cause, input int count);
+        repeat (count) begin
+            @(posedge clk);
+            #(period / 3);
+            if (code !== OFF) begin
+                fail($sformatf("outputs %b while %s is low", code, cause));
+                return;
+            end
+        end
+    endtask
+
+    // Inputs that clear the sequencer
+    typedef enum int {EN, VDD_OK, RST_N} cause_t;
+
+    function automatic string cause_name(input cause_t cause);
+        case (cause)
+            EN:      return "en";
+            VDD_OK:  return "vdd_ok";
+            default: return "rst_n";
+        endcase
+    endfunction
+
+    task automatic set_cause(input cause_t cause, input logic level);
+        case (cause)
+            EN:      en     = level;
+            VDD_OK:  vdd_ok = level;
+            default: rst_n  = level;
+        endcase
+    endtask
+
+    // Step that the sequencer is in, with its cycles from entry to the midpoint
+    function automatic int cycles_into(input logic [3:0] step);
+        case (step)
+            BIAS:    return 2 + BIAS_CYCLES / 2;
+            AMP:     return 2 + BIAS_CYCLES + AMP_CYCLES / 2;
+            RELEASE: return 2 + BIAS_CYCLES + AMP_CYCLES + RELEASE_CYCLES / 2;
+            READY:   return 2 + BIAS_CYCLES + AMP_CYCLES + RELEASE_CYCLES + 10;
+            default: return 1;
+        endcase
+    endfunction
+
+    function automatic string step_name(input logic [3:0] step);
+        case (step)
+            OFF:     return "OFF";
+            BIAS:    return "BIAS";
+            AMP:     return "AMP";
+            RELEASE: return "RELEASE";
+            READY:   return "READY";
+            default: return "unknown";
+        endcase
+    endfunction
+
+    // Sequencer off and vout discharged, with the clock running
+    task automatic park();
+        clock_on = 1'b1;
+        rst_n    = 1'b1;
+        vdd_ok   = 1'b1;
+        en       = 1'b0;
+        #(SETTLE_NS);
+        off_edge();
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Tests
+    // -----------------------------------------------------------------------
+
+    // First wake, which also sets the final vout
+    task automatic test_first_wake();
+        realtime start;
+        real     later;
+
+        test = "first wake";
+        off_edge();
+        en    = 1'b1;
+        start = $realtime;
+        check_sequence(start);
+
+        #(SETTLE_NS);
+        later = vout;
+        #(SETTLE_NS / 5);
+        vout_final = vout;
+        if (vout_final < 0.5 || vout_final > 2.0)
+            fail($sformatf("final vout %0.4f V is not a regulated output", vout_final));
+        if (later - vout_final > 0.001 * vout_final || vout_final - later > 0.001 * vout_final)
+            fail($sformatf("vout still moves from %0.4f V to %0.4f V", later, vout_final));
+        check_ready_band();
+        $display("logic: %0.2f MHz: ready %0.1f ns after en, vout %0.4f V at ready, %0.4f V final",
+                 clk_mhz, rise_time[3] - start, vout_ready_low, vout_final);
+    endtask
+
+    // A clearing input falls in a step, then rises again
+    task automatic test_drop(input cause_t cause, input logic [3:0] step);
+        realtime    instant;
+        logic [3:0] previous;
+
+        test = $sformatf("%s low in %s", cause_name(cause), step_name(step));
+        park();
+        en = 1'b1;
+        cycles(cycles_into(step));
+        if (code !== step) begin
+            fail($sformatf("outputs %b before the drop, not %s", code, step_name(step)));
+            return;
+        end
+
+        check_ready_band();
+        previous = code;
+        set_cause(cause, 1'b0);
+        instant = $realtime;
+        #0.1;
+        check_cleared(cause_name(cause), previous, instant);
+
+        hold_low(cause_name(cause), 6);
+
+        set_cause(cause, 1'b1);
+        check_sequence($realtime);
+        #(SETTLE_NS / 5);
+        check_ready_band();
+    endtask
+
+    // en falls with the clock stopped
+    task automatic test_stopped_clock(input logic [3:0] step);
+        realtime    instant;
+        logic [3:0] previous;
+
+        test = $sformatf("en low in %s with the clock stopped", step_name(step));
+        park();
+        en = 1'b1;
+        cycles(cycles_into(step));
+        if (code !== step) begin
+            fail($sformatf("outputs %b before the drop, not %s", code, step_name(step)));
+            return;
+        end
+
+        check_ready_band();
+        clock_on = 1'b0;
+        #(4 * period);
+        previous = code;
+        en      = 1'b0;
+        instant = $realtime;
+        #0.1;
+        check_cleared("en", previous, instant);
+        #(20 * period);
+        if (code !== OFF)
+            fail($sformatf("outputs %b with the clock stopped and en low", code));
+
+        clock_on = 1'b1;
+        cycles(4);
+        en = 1'b1;
+        check_sequence($realtime);
+        #(SETTLE_NS / 5);
+        check_ready_band();
+    endtask
+
+    // en rises again while vout discharges after a full wake
+    task automatic test_rewake();
+        real     half;
+        realtime limit;
+
+        test = "en high again while vout discharges";
+        park();
+        en = 1'b1;
+        check_sequence($realtime);
+        #(SETTLE_NS / 5);
+        check_ready_band();
+
+        off_edge();
+        en    = 1'b0;
+        half  = vout_final / 2;
+        limit = $realtime + SETTLE_NS;
+        while (vout > half && $realtime < limit)
+            #1;
+        if (vout > half) begin
+            fail($sformatf("vout still %0.4f V long after en fell", vout));
+            return;
+        end
+        if (vout < 0.1 * vout_final)
+            fail($sformatf("vout already %0.4f V, so the discharge is not under way", vout));
+
+        off_edge();
+        en = 1'b1;
+        check_sequence($realtime);
+        #(SETTLE_NS / 5);
+        check_ready_band();
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Run
+    // -----------------------------------------------------------------------
+
+    initial begin
+        // rst_n pulses, because an asynchronous clear held from time 0 has no edge
+        #1;
+        rst_n = 1'b0;
+        #(2 * period);
+        rst_n = 1'b1;
+        if (code !== OFF)
+            fail($sformatf("outputs %b after reset, not OFF", code));
+        watching = 1'b1;
+        #(SETTLE_NS);
+
+        test_first_wake();
+
+        if (tests == "all") begin
+            test_drop(EN, BIAS);
+            test_drop(EN, AMP);
+            test_drop(EN, RELEASE);
+            test_drop(EN, READY);
+
+            test_drop(VDD_OK, OFF);
+            test_drop(VDD_OK, BIAS);
+            test_drop(VDD_OK, AMP);
+            test_drop(VDD_OK, RELEASE);
+            test_drop(VDD_OK, READY);
+
+            test_stopped_clock(RELEASE);
+            test_stopped_clock(READY);
+
+            test_drop(RST_N, AMP);
+            test_drop(RST_N, RELEASE);
+
+            test_rewake();
+        end else if (tests != "wake") begin
+            test = "settings";
+            fail($sformatf("unknown test list '%s'", tests));
+        end
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // Watchdog
+    initial begin
+        #5ms;
+        $display("logic: watchdog: the bench did not finish");
+        $fatal(1);
+    end
+
+endmodule

@@ -1,0 +1,47 @@
+# ---------------------------------------------------------------------------
+# config.mk   ORFS design configuration for wake_seq
+# ---------------------------------------------------------------------------
+
+export DESIGN_NAME     = wake_seq
+export DESIGN_NICKNAME = wake_seq
+export PLATFORM        = ihp-sg13g2
+
+export FLOW_DIR   := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+export PROJECT    := $(abspath $(FLOW_DIR)/..)
+
+# Sources
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(PROJECT)/rtl/wake_seq.sv
+export SDC_FILE           = $(FLOW_DIR)/wake_seq.sdc
+
+# SDC_FILE is unset by the time POST_CTS_TCL runs, so the script finds it here
+export WAKE_SEQ_SDC       = $(FLOW_DIR)/wake_seq.sdc
+
+# Library corners
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# Floorplan and placement
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.60
+
+# Pins on the top and bottom edges only. At the left edge the clock pin sat
+# against the Metal1 rail ends, and the router took 20 passes to clear it.
+export PLACE_PINS_ARGS  = -exclude left:* -exclude right:*
+export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
+
+# Clock tree
+# The Liberty fanout limit of 8 binds the tree's leaves as well as the data nets.
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# Repair
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT   = 100
+
+# Decap cells are left out because they broke the routed design's rules.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# logic_bench.py   sequencer reset test and self-checking bench
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+RTL         = ROOT / "rtl" / "wake_seq.sv"
+MODEL       = ROOT / "model" / "ldo_model.sv"
+PARAMS      = ROOT / "tests" / "cases" / "model"
+RESET_BENCH = ROOT / "benches" / "logic" / "wake_seq_reset_tb.sv"
+LOGIC_BENCH = ROOT / "benches" / "logic" / "wake_seq_tb.sv"
+
+# Clock range over which ready follows settling, checked at both ends
+CLK_MIN_MHZ = 10.0
+CLK_NOM_MHZ = 20.0
+CLK_MAX_MHZ = 22.0
+
+TYPICAL = "tt_3v3_27"
+SLOWEST = "ss_3v0_85"
+VDD     = {"tt_3v3_27": 3.3, "ss_3v0_85": 3.0}
+
+TIME_OUT = 300
+FIGURE   = re.compile(r"^(\w+) = (-?\d+)$")
+MESSAGE  = re.compile(r"^(logic|reset): ")
+TRAILER  = re.compile(r"^\S+\.sv:\d+: \$finish called at \d+ \(\w+\)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def work_folder(argument):
+    if argument:
+        folder = Path(argument)
+    elif os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "logic"
+    else:
+        folder = ROOT / "build" / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def compile_bench(top, sources, output):
+    if shutil.which("iverilog") is None:
+        raise BenchError("iverilog is not installed")
+    for source in sources:
+        if not Path(source).is_file():
+            raise BenchError(f"{source}: no such file")
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=TIME_OUT)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on {top}:\n{result.stdout}{result.stderr}")
+
+
+def simulate(image, plusargs, label):
+    if shutil.which("vvp") is None:
+        raise BenchError("vvp is not installed")
+    try:
+        result = subprocess.run(["vvp", "-n", str(image)] + plusargs,
+                                capture_output=True, text=True, timeout=TIME_OUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{label}: the simulation ran past {TIME_OUT} s")
+    if result.returncode != 0:
+        raise BenchError(f"{label}: vvp exited with {result.returncode}:\n{result.stdout}{result.stderr}")
+    return result.stdout + result.stderr
+
+
+def read_output(text, figure, label):
+    """Messages and the one figure of a run. Any other line is an error,
+    so that a simulator complaint never passes for a clean run."""
+    messages = []
+    values = []
+    for line in text.splitlines():
+        line = line.rstrip()
+        if not line or TRAILER.match(line):
+            continue
+        if MESSAGE.match(line):
+            messages.append(line)
+            continue
+        match = FIGURE.match(line)
+        if match and match.group(1) == figure:
+            values.append(int(match.group(2)))
+            continue
+        raise BenchError(f"{label}: unexpected simulator output: {line}")
+    if len(values) != 1:
+        raise BenchError(f"{label}: {len(values)} lines of {figure}, not one")
+    if values[0] < 0:
+        raise BenchError(f"{label}: {figure} is negative")
+    return messages, values[0]
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def reset_test(work, rtl):
+    image = work / "reset.vvp"
+    compile_bench("wake_seq_reset_tb", [rtl, RESET_BENCH], image)
+    messages, unknown = read_output(simulate(image, [], "reset"), "unknown_outputs", "reset")
+    for line in messages:
+        print(line)
+    print(f"unknown_outputs = {unknown}")
+
+
+def logic_runs():
+    runs = [("all", CLK_NOM_MHZ, TYPICAL)]
+    for corner in (TYPICAL, SLOWEST):
+        for clock in (CLK_MIN_MHZ, CLK_NOM_MHZ, CLK_MAX_MHZ):
+            runs.append(("wake", clock, corner))
+    return runs
+
+
+def logic_bench(work, rtl):
+    image = work / "logic.vvp"
+    compile_bench("wake_seq_tb", [rtl, MODEL, LOGIC_BENCH], image)
+
+    failures = 0
+    for tests, clock, corner in logic_runs():
+        params = PARAMS / f"{corner}.params"
+        if not params.is_file():
+            raise BenchError(f"{params}: no such file")
+        label = f"{corner} at {clock:g} MHz"
+        plusargs = [f"+tests={tests}", f"+clk_mhz={clock}", f"+vdd={VDD[corner]}",
+                    f"+model_params={params}"]
+        messages, count = read_output(simulate(image, plusargs, label), "failures", label)
+        for line in messages:
+            print(f"{corner}: {line}")
+        failures += count
+
+    print(f"clk_min_mhz = {CLK_MIN_MHZ:g}")
+    print(f"clk_max_mhz = {CLK_MAX_MHZ:g}")
+    print(f"failures = {failures}")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="wake_seq reset test and logic bench")
+    parser.add_argument("bench", choices=["reset", "logic"])
+    parser.add_argument("--rtl", default=str(RTL), help="sequencer source")
+    parser.add_argument("--work", help="folder for the compiled benches")
+    args = parser.parse_args(argv[1:])
+
+    try:
+        work = work_folder(args.work)
+        if args.bench == "reset":
+            reset_test(work, Path(args.rtl))
+        else:
+            logic_bench(work, Path(args.rtl))
+    except (BenchError, OSError, subprocess.SubprocessError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

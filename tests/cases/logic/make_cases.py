@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# make_cases.py   simulator output test cases
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+FINISH = "benches/logic/wake_seq_tb.sv:468: $finish called at 172975667 (1ps)"
+NOTE   = "logic: 20.00 MHz: ready 2933.3 ns after en, vout 1.1985 V at ready, 1.2000 V final"
+MISS_1 = "logic: first wake: BIAS lasted 11.00 cycles, not 12 (at 5825.7 ns)"
+MISS_2 = "logic: en low in BIAS: BIAS lasted 11.00 cycles, not 12 (at 20475.7 ns)"
+
+CASES = {
+    "clean.txt":        [NOTE, "failures = 0", FINISH],
+    "two_failures.txt": [MISS_1, NOTE, MISS_2, "failures = 2", FINISH],
+    "no_figure.txt":    [NOTE, FINISH],
+    "two_figures.txt":  [NOTE, "failures = 0", "failures = 0", FINISH],
+    "negative.txt":     [NOTE, "failures = -1", FINISH],
+    "vvp_error.txt":    [NOTE,
+                         "VVP ERROR: %cmp/u operand width mismatch: lval=0'b, rval=48'b0110010101101110",
+                         "failures = 0", FINISH],
+    "reset_clean.txt":  ["unknown_outputs = 0",
+                         "benches/logic/wake_seq_reset_tb.sv:115: $finish called at 5000000 (1ps)"],
+}
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, lines in CASES.items():
+        (folder / name).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
