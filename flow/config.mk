@@ -6,8 +6,8 @@ export DESIGN_NAME     = wake_seq
 export DESIGN_NICKNAME = wake_seq
 export PLATFORM        = ihp-sg13g2
 
-export FLOW_DIR   := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-export PROJECT    := $(abspath $(FLOW_DIR)/..)
+export FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+export PROJECT  := $(abspath $(FLOW_DIR)/..)
 
 # Sources
 export SYNTH_HDL_FRONTEND = slang
@@ -25,12 +25,12 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # Floorplan and placement
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
-
-# Pins on the top and bottom edges only. At the left edge the clock pin sat
-# against the Metal1 rail ends, and the router took 20 passes to clear it.
-export PLACE_PINS_ARGS  = -exclude left:* -exclude right:*
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
+
+# Pins go on the top and bottom edges. On the left edge the clock's route
+# left a Metal3 spacing error against VDD that took the router 19 passes.
+export PLACE_PINS_ARGS  = -exclude left:* -exclude right:*
 
 # Clock tree
 # The Liberty fanout limit of 8 binds the tree's leaves as well as the data nets.
@@ -43,5 +43,5 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
-# Decap cells are left out because they broke the routed design's rules.
+# Fill without decap cells (signoff help closing, ihp-sg13g2)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

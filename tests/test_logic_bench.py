@@ -124,3 +124,21 @@ def test_logic_runs_cover_both_clock_ends_and_corners():
         assert (logic_bench.CLK_MIN_MHZ, corner) in wake
         assert (logic_bench.CLK_MAX_MHZ, corner) in wake
     assert logic_bench.CLK_MIN_MHZ < logic_bench.CLK_NOM_MHZ < logic_bench.CLK_MAX_MHZ
+
+
+# ---------------------------------------------------------------------------
+# Logic bench on the RTL and the model
+# ---------------------------------------------------------------------------
+
+def model_present():
+    return logic_bench.MODEL.is_file() and all(
+        (logic_bench.PARAMS / f"{corner}.params").is_file()
+        for corner in (logic_bench.TYPICAL, logic_bench.SLOWEST))
+
+
+@pytest.mark.skipif(not model_present(), reason="the model or its parameter files are not in the tree")
+def test_logic_clean_rtl(tmp_path, capsys):
+    status = logic_bench.main(["logic_bench.py", "logic", "--work", str(tmp_path)])
+    lines = capsys.readouterr().out.splitlines()
+    assert status == 0
+    assert lines[-1] == "failures = 0"
