@@ -30,7 +30,7 @@ VDD     = {"tt_3v3_27": 3.3, "ss_3v0_85": 3.0}
 
 TIME_OUT = 300
 FIGURE   = re.compile(r"^(\w+) = (-?\d+)$")
-MESSAGE  = re.compile(r"^(logic|reset): ")
+MESSAGE  = re.compile(r"^(logic|reset|wake): ")
 TRAILER  = re.compile(r"^\S+\.sv:\d+: \$finish called at \d+ \(\w+\)$")
 
 

@@ -331,7 +331,7 @@ module wake_seq_tb;
         if (later - vout_final > 0.001 * vout_final || vout_final - later > 0.001 * vout_final)
             fail($sformatf("vout still moves from %0.4f V to %0.4f V", later, vout_final));
         check_ready_band();
-        $display("logic: %0.2f MHz: ready %0.1f ns after en, vout %0.4f V at ready, %0.4f V final",
+        $display("wake: %0.2f MHz: ready %0.1f ns after en, vout %0.4f V at ready, %0.4f V final",
                  clk_mhz, rise_time[3] - start, vout_ready_low, vout_final);
     endtask
 

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 FINISH = "benches/logic/wake_seq_tb.sv:468: $finish called at 172975667 (1ps)"
-NOTE   = "logic: 20.00 MHz: ready 2933.3 ns after en, vout 1.1985 V at ready, 1.2000 V final"
+NOTE   = "wake: 20.00 MHz: ready 2933.3 ns after en, vout 1.1985 V at ready, 1.2000 V final"
 MISS_1 = "logic: first wake: BIAS lasted 11.00 cycles, not 12 (at 5825.7 ns)"
 MISS_2 = "logic: en low in BIAS: BIAS lasted 11.00 cycles, not 12 (at 20475.7 ns)"
 
