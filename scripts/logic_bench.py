@@ -19,19 +19,23 @@ PARAMS      = ROOT / "tests" / "cases" / "model"
 RESET_BENCH = ROOT / "benches" / "logic" / "wake_seq_reset_tb.sv"
 LOGIC_BENCH = ROOT / "benches" / "logic" / "wake_seq_tb.sv"
 
-# Clock range over which ready follows settling, checked at both ends
+# Clock range over which ready follows settling, checked at both ends. The
+# model allows 29 MHz at ss_3v0_m40, its slowest corner, but wakes about a
+# fifth earlier than the transistors. Their wake of 2.64 us at ss_3v0_m40
+# (doc/corners.rst) leaves ready late enough only up to about 22 MHz, so the
+# range stops at 21 MHz.
 CLK_MIN_MHZ = 10.0
 CLK_NOM_MHZ = 20.0
-CLK_MAX_MHZ = 22.0
+CLK_MAX_MHZ = 21.0
 
 TYPICAL = "tt_3v3_27"
-SLOWEST = "ss_3v0_85"
-VDD     = {"tt_3v3_27": 3.3, "ss_3v0_85": 3.0}
+SLOW    = ("ss_3v0_85", "ss_3v0_m40")
 
 TIME_OUT = 300
 FIGURE   = re.compile(r"^(\w+) = (-?\d+)$")
 MESSAGE  = re.compile(r"^(logic|reset|wake): ")
 TRAILER  = re.compile(r"^\S+\.sv:\d+: \$finish called at \d+ \(\w+\)$")
+SUPPLY   = re.compile(r"^[a-z]+_(\d+)v(\d+)_\w+$")
 
 
 class BenchError(Exception):
@@ -111,9 +115,17 @@ def reset_test(work, rtl):
     print(f"unknown_outputs = {unknown}")
 
 
+def corner_vdd(corner):
+    """Supply from a corner's name: ss_3v0_m40 runs at 3.0 V."""
+    match = SUPPLY.match(corner)
+    if not match:
+        raise BenchError(f"corner {corner} names no supply")
+    return float(f"{match.group(1)}.{match.group(2)}")
+
+
 def logic_runs():
     runs = [("all", CLK_NOM_MHZ, TYPICAL)]
-    for corner in (TYPICAL, SLOWEST):
+    for corner in (TYPICAL,) + SLOW:
         for clock in (CLK_MIN_MHZ, CLK_NOM_MHZ, CLK_MAX_MHZ):
             runs.append(("wake", clock, corner))
     return runs
@@ -129,7 +141,7 @@ def logic_bench(work, rtl):
         if not params.is_file():
             raise BenchError(f"{params}: no such file")
         label = f"{corner} at {clock:g} MHz"
-        plusargs = [f"+tests={tests}", f"+clk_mhz={clock}", f"+vdd={VDD[corner]}",
+        plusargs = [f"+tests={tests}", f"+clk_mhz={clock}", f"+vdd={corner_vdd(corner)}",
                     f"+model_params={params}"]
         messages, count = read_output(simulate(image, plusargs, label), "failures", label)
         for line in messages:

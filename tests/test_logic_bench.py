@@ -117,10 +117,21 @@ def test_missing_model(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
+@pytest.mark.parametrize("corner, vdd", [("tt_3v3_27", 3.3), ("ss_3v0_m40", 3.0), ("ff_3v6_85", 3.6)])
+def test_corner_supply(corner, vdd):
+    assert logic_bench.corner_vdd(corner) == vdd
+
+
+@pytest.mark.parametrize("corner", ["typical", "tt_27", "nokit_3v3"])
+def test_corner_without_supply_fails(corner):
+    with pytest.raises(BenchError):
+        logic_bench.corner_vdd(corner)
+
+
 def test_logic_runs_cover_both_clock_ends_and_corners():
     runs = logic_bench.logic_runs()
     wake = {(clock, corner) for tests, clock, corner in runs if tests == "wake"}
-    for corner in (logic_bench.TYPICAL, logic_bench.SLOWEST):
+    for corner in (logic_bench.TYPICAL,) + logic_bench.SLOW:
         assert (logic_bench.CLK_MIN_MHZ, corner) in wake
         assert (logic_bench.CLK_MAX_MHZ, corner) in wake
     assert logic_bench.CLK_MIN_MHZ < logic_bench.CLK_NOM_MHZ < logic_bench.CLK_MAX_MHZ
@@ -133,7 +144,7 @@ def test_logic_runs_cover_both_clock_ends_and_corners():
 def model_present():
     return logic_bench.MODEL.is_file() and all(
         (logic_bench.PARAMS / f"{corner}.params").is_file()
-        for corner in (logic_bench.TYPICAL, logic_bench.SLOWEST))
+        for corner in (logic_bench.TYPICAL,) + logic_bench.SLOW)
 
 
 @pytest.mark.skipif(not model_present(), reason="the model or its parameter files are not in the tree")
