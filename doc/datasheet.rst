@@ -1,0 +1,309 @@
+buttress-ldo datasheet
+======================
+
+1.2 V, 5 mA low-dropout regulator macro for IHP SG13G2, with a 3 us
+sequenced wake
+
+1 Description
+-------------
+
+buttress-ldo regulates a 3.0 to 3.6 V supply down to 1.2 V for the
+transimpedance front end of a burst-mode optical receiver, which is
+powered down between bursts. It delivers 0 to 5 mA, wakes to within 1% of
+its final output in under 3 us from its enable, and draws a few nA from
+vdd while it is off. It has no trim. The 0.6 V reference and the 20 MHz
+sequencer clock come from the host.
+
+The error amplifier is a PMOS-input folded cascode sized by the gm/Id
+method. Its loop is compensated by a capacitor from vout into the
+amplifier's folding node, so the pass gate carries no capacitor to vout. A
+clocked sequencer on the 1.2 V supply dvdd starts the bias, then the
+amplifier, and then releases the pass gate, while a soft start ramps the
+amplifier's reference input so that vout rises without overshoot. A
+load-edge boost drives the pass gate while vout moves fast, and a
+vdd-good detector restarts the whole sequence after a supply dip.
+
+The block diagram below shows the blocks and their supplies. The sequencer
+and the input side of each level shifter are on dvdd, and every other
+block is on vdd.
+
+::
+
+   dvdd                            vdd (3.0 to 3.6 V)
+   +-----------+  level_up  +----------+ iref 10 uA +----------------------+
+   | wake_seq  |--bias_en-->| ref_beta |----------->| ea_core              |
+   |           |--amp_en--->+----------+            |  bias_cascode, ea_fc |
+   | clk 20 MHz|--pass_en------------+              +--gate------comp------+
+   |           |                    v                   |          ^
+   |           |--> ready     +------------+            v          |
+   |           |   vref ----->| soft_start |--vref_ss  +-----------|------+
+   |           |              +------------+           | pass_stage       |--> vout
+   |           |<-- en, rst_n                          | pass, divider,   |
+   |           |                                       | Cc, Cout, boost  |
+   |           |<-- vdd_ok  level_down  +----------+   +------------------+
+   |           |<-----------------------| vdd_good |<-- en (level_up), vref
+   +-----------+                        +----------+
+
+2 Pins
+------
+
+The macro has the pins in the next table.
+
+======  =========  ==============  ==================================================
+Pin     Direction  Level           Function
+======  =========  ==============  ==================================================
+vdd     supply     3.0 to 3.6 V    input supply of every analog block
+vss     ground     0 V             common ground
+dvdd    supply     1.08 to 1.32 V  sequencer, input cells and level-shifter inputs
+vref    input      0.6 V           reference from the host, also the vdd-good
+                                   detector's reference
+clk     input      dvdd            sequencer clock
+rst_n   input      dvdd            asynchronous reset, active low
+en      input      dvdd            regulator enable, asynchronous to clk
+ready   output     dvdd            wake sequence complete
+vout    output     1.2 V           regulated output, 0 to 5 mA
+======  =========  ==============  ==================================================
+
+3 Operating conditions
+----------------------
+
+The regulator meets the characteristics of section 4 over the conditions
+in the next table.
+
+=================================  ============  ==========  ===========
+Condition                          Min           Typ         Max
+=================================  ============  ==========  ===========
+vdd                                3.0 V         3.3 V       3.6 V
+dvdd                               1.08 V        1.2 V       1.32 V
+Ambient temperature                -40 C         27 C        85 C
+vref                               \-            0.600 V     \-
+Load current                       0 mA          \-          5 mA
+Load capacitance (besides the      \-            10 pF       \-
+on-chip 50 pF)
+clk frequency                      CLK_MIN       20 MHz      CLK_MAX
+Load edge, 5 mA step               100 ns        \-          \-
+=================================  ============  ==========  ===========
+
+3.1 Host conditions
+~~~~~~~~~~~~~~~~~~~
+
+The host must keep to the following, because the macro has no way to
+check them.
+
+- dvdd is present whenever vdd is. With dvdd at 0 V and vdd up, the level
+  shifters hold every enable low (rows powerup_nodvdd and powerup_ramp),
+  but the regulator cannot be enabled.
+- en is held low until vdd is in range at power-up. The vdd-good detector
+  holds the sequencer in OFF below its threshold, so an early en only
+  delays the wake.
+- vref is present at 0.6 V whenever en is high, because the vdd-good
+  detector compares vdd against it.
+- The clock stays within CLK_MIN to CLK_MAX. ready is counted in clock
+  cycles, not measured, and over that range it rises only after vout is
+  within 1% of its final value at the slowest corner. The clock may stop
+  while en is low, since en clears the sequencer without a clock.
+- Load steps of 5 mA take 100 ns or longer. A 10 ns edge is beyond what
+  the 60 pF on the output can absorb, and vout then reaches LOAD_10NS_HIGH
+  on release and LOAD_10NS_LOW on rise at the worst review corner.
+
+4 Electrical characteristics
+----------------------------
+
+The next table gives each characteristic as its least, typical and
+greatest figure over the three sign-off corners (tt_3v3_27, ss_3v0_m40 and
+ff_3v6_85), with the typical figure from tt_3v3_27. It is generated by
+``make datasheet-table`` from the values of the run
+``signoff run signoff/regulator.toml`` on the commit that carries it. The
+source column says whether a figure comes from the model, from transistor
+schematics, or from the drawn error amplifier core extracted from its
+layout, which every bench that holds the amplifier simulates.
+
+.. include:: characteristics.rst
+
+The supply and load sweeps of ``make sweeps`` (doc/sweeps, transistors,
+core extracted) give the line and load regulation in the next table, over
+3.0 to 3.6 V and 0 to 5 mA at the three corners.
+
+========================  =========  =================
+Characteristic            Worst      Where
+========================  =========  =================
+Line regulation           LINE_REG   LINE_WHERE
+Load regulation           LOAD_REG   LOAD_WHERE
+========================  =========  =================
+
+4.1 Noise
+~~~~~~~~~
+
+The output noise is an estimate from ngspice's .noise analysis of the
+regulator with its enables held high, at 1 mA (bench noise, transistors,
+core extracted). The reference is taken as quiet, so the figures are the
+regulator's own. The sequencer is idle once ready is up, so its clock
+adds no noise that this estimate leaves out.
+
+=========================================  ===========  ===========
+Figure                                     tt_3v3_27    Worst
+=========================================  ===========  ===========
+Output noise density at 10 kHz             NOISE_10K    NOISE_10K_W
+Integrated output noise, 10 Hz to 10 MHz   NOISE_RMS    NOISE_RMS_W
+=========================================  ===========  ===========
+
+5 Operation
+-----------
+
+5.1 Wake sequence
+~~~~~~~~~~~~~~~~~
+
+en is synchronised by two flip-flops, so the sequence starts two to three
+clock cycles after en rises. The sequencer then steps through the states
+in the next table. Each state sets one more enable, and each enable passes
+a level shifter into the vdd domain.
+
+=======  ======  ========================  =======================================
+State    Cycles  Enables                   Purpose
+=======  ======  ========================  =======================================
+OFF      \-      none                      vout discharged, soft start cleared
+BIAS     12      bias_en                   reference and cascode bias start
+AMP      8       bias_en, amp_en           amplifier settles, pass gate held off
+RELEASE  36      and pass_en               soft start ramps vout to 1.2 V
+READY    \-      and ready                 regulating
+=======  ======  ========================  =======================================
+
+At 20 MHz ready rises 2.9 to 2.95 us after en. vout is within 1% of its
+final value before that at every corner (section 4). The wake curve below
+is from ``make sim CORNER=ss_3v0_m40`` (transistors with the sequencer in
+d_cosim, core extracted).
+
+.. image:: img/wake.png
+
+5.2 Power-down
+~~~~~~~~~~~~~~
+
+en low, rst_n low or vdd_ok low clears the sequencer at once, without a
+clock. The pass gate is then pulled to vdd, vout is discharged to vss
+through a switch, the soft start is cleared and the amplifier's internal
+nodes are held near vss. Only leakage flows from vdd (section 4).
+
+5.3 Supply dips
+~~~~~~~~~~~~~~~
+
+The vdd-good detector compares a divided vdd with vref while en is high.
+Below its falling threshold it drives vdd_ok low, which clears the
+sequencer as en does. When vdd returns above the rising threshold the
+whole sequence runs again, soft start included, so vout comes back without
+overshoot. The detector draws DET_IQ from vdd while enabled and nothing
+while en is low. Its figures are in the next table (bench vdd_good,
+transistors).
+
+==========================  ===========  ===========  ===========
+Figure                      Min          Typ          Max
+==========================  ===========  ===========  ===========
+Falling threshold           DET_FALL_MIN DET_FALL     DET_FALL_MAX
+Rising threshold            DET_RISE_MIN DET_RISE     DET_RISE_MAX
+Start from en               \-           DET_T        DET_T_MAX
+==========================  ===========  ===========  ===========
+
+6 Typical curves
+----------------
+
+Each curve below is drawn by ``make datasheet-plots`` (scripts/datasheet_plots.py)
+from the loop, psrr, load_step and noise benches at the three corners, on
+transistors with the core extracted.
+
+Loop gain and phase at no load and at 5 mA:
+
+.. image:: img/loop_gain.png
+
+Supply rejection at 1 mA:
+
+.. image:: img/psrr.png
+
+Load step, 5 mA released and applied with 100 ns edges:
+
+.. image:: img/load_step.png
+
+Output noise density at 1 mA (estimate from .noise):
+
+.. image:: img/noise.png
+
+Output against supply, and against load, from ``make sweeps``:
+
+.. image:: sweeps/line.png
+
+.. image:: sweeps/load.png
+
+7 Layout
+--------
+
+The error amplifier with its cascode bias is drawn as one core, ea_core,
+by ``layout/ea_core.py`` from the kit's PCells. The input pair and the
+folding sinks are common-centroid with dummies and the top mirror is
+interdigitated. The core passes the kit's DRC and LVS in
+``signoff run signoff/ea_core.toml``, and its capacitance is extracted
+and simulated in every regulator bench. The other blocks are not drawn
+yet and are simulated from their schematics with estimated wire loads.
+
+.. image:: img/ea_core_layout.png
+
+8 Amplifier carried from a published design
+-------------------------------------------
+
+The error amplifier follows the folded-cascode design of "Course project
+share: designing a folded-cascode amplifier by the gm/Id method" (sections
+"Design specifications", "Current allocation", "Choosing L from gain" and
+"Choosing W from current"), a 3 V amplifier in a 0.18 um process. The
+changes made in carrying it to sg13_hv devices at 3.3 V are listed in the
+next table.
+
+=====================  ==================================  ==============================================
+Item                   Published design                    Here, and why
+=====================  ==================================  ==============================================
+Devices                0.18 um 3.3 V-class MOS             sg13_hv_nmos and sg13_hv_pmos, the kit's
+                                                           devices rated for 3.6 V
+Supply                 3 V                                 3.0 to 3.6 V, the regulator's input range
+Input pair             at 1.5 V common mode                PMOS pair at 0.6 V, because the reference sits
+                                                           too near ground for an NMOS pair
+L                      1.17 um, intrinsic gain above 200   1 um for the pair, mirror and cascodes, 4 um for
+                                                           the folding sinks, from intrinsic gain of at
+                                                           least 100 at gm/Id 10 on these devices
+                                                           (make gmid), with the sink length also set by
+                                                           offset
+gm/Id                  11 pair, 9 sources, 10 elsewhere    11 to 12 pair, 9 sources, 10 elsewhere; 15 in
+                                                           the top cascode for headroom
+Top mirror             1:1                                 1:2, so the output branch carries 20 uA and the
+                                                           amplifier's Gm is 1.5 gm of the pair
+Bias                   five mirrored bias voltages         wide-swing cascode bias from the 10 uA
+                                                           reference, with the top cascode rebiased so the
+                                                           mirror keeps its headroom when the pass gate
+                                                           sits 0.5 V below vdd at no load
+Load                   5 pF                                the pass gate and Cc of the regulator
+Output shields         none                                nMOS shields above the output cascodes, which
+                                                           take the drop when the gate is near vdd
+=====================  ==================================  ==============================================
+
+The published design's amplifier specification is set beside the figures
+reached here in the next table, as context. It is not this macro's
+specification. The figures here are for the extracted core at the worst of
+the three corners.
+
+=========================  ======================  ====================
+Figure                     Published specification  Here
+=========================  ======================  ====================
+DC gain                    above 60 dB             EA_GAIN
+Unity-gain frequency,      above 5 MHz             EA_UGBW
+5 pF
+Phase margin               above 45 degrees        EA_PM
+Supply current             under 100 uA            EA_CURRENT
+Reference current          10 uA                   10 uA (ref_beta)
+=========================  ======================  ====================
+
+9 Verification
+--------------
+
+Every figure of this datasheet comes from a named run. The binding and
+project rows are judged by ``signoff run signoff/regulator.toml`` at the
+three corners, with fixed-seed mismatch where matching matters, and the
+drawn core by ``signoff run signoff/ea_core.toml``. ``make corners``
+repeats the benches at ten crossings of the ranges (doc/corners.rst), and
+``make model-check`` compares the real-number model with the transistors.
+Design failures met on the way are kept in doc/failures.rst and the review
+findings with their tests in doc/design_review.rst.
