@@ -16,8 +16,8 @@ vref   vref0 0 0.6
 rref   vref0 vref 1k
 
 * regulators setting the targets
-xreg0  vdd 0 dvdd vref dvdd dvdd dvdd fb0 fb0 vreg0 ldo
-xreg5  vdd 0 dvdd vref dvdd dvdd dvdd fb5 fb5 vreg5 ldo
+xreg0  vdd 0 dvdd vref dvdd dvdd dvdd dvdd fb0 fb0 vreg0 ok0 ldo
+xreg5  vdd 0 dvdd vref dvdd dvdd dvdd dvdd fb5 fb5 vreg5 ok5 ldo
 iload0 vreg0 0 0
 iload5 vreg5 0 5m
 creg0  vreg0 0 10p

@@ -13,7 +13,7 @@ vvdd   vdd   0 {vdd}
 vdvdd  dvdd  0 {dvdd}
 vref   vref0 0 0.6
 rref   vref0 vref 1k
-xldo   vdd 0 dvdd vref dvdd dvdd dvdd fb fb vout ldo
+xldo   vdd 0 dvdd vref dvdd dvdd dvdd dvdd fb fb vout vdd_ok ldo
 
 * ---------------------------------------------------------------------------
 * Load

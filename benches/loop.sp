@@ -12,7 +12,7 @@ vvdd   vdd   0 {vdd}
 vdvdd  dvdd  0 {dvdd}
 vref   vref0 0 0.6
 rref   vref0 vref 1k
-xldo   vdd 0 dvdd vref dvdd dvdd dvdd fb inn vout ldo
+xldo   vdd 0 dvdd vref dvdd dvdd dvdd dvdd fb inn vout vdd_ok ldo
 
 * probe: v(inn) - v(fb) is the injected voltage, i(vprobe) runs inn to fb
 vprobe inn fb dc 0 ac 1
