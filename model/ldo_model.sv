@@ -1,0 +1,209 @@
+// ---------------------------------------------------------------------------
+// ldo_model.sv   real-number model of the regulator
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module ldo_model (
+    input  logic bias_en,
+    input  logic amp_en,
+    input  logic pass_en,
+    input  real  vdd,
+    input  real  iload,
+    output real  vout
+);
+
+    localparam real STEP_NS = 1.0;
+    localparam real PI      = 3.14159265358979;
+
+    // -----------------------------------------------------------------------
+    // Parameters, read from +model_params=FILE
+    // -----------------------------------------------------------------------
+
+    real vdd_v;
+    real vref_v;
+    real divider_ratio;
+    real offset_v;
+    real load_reg_ohm;
+    real line_gain;
+    real ref_start_s;
+    real amp_start_s;
+    real gate_drop_v;
+    real gate_slew_v_per_s;
+    real soft_start_tau_s;
+    real loop_ugf_hz;
+    real rejection_zero_hz;
+    real rejection_peak_hz;
+    real rejection_q;
+
+    localparam int COUNT = 15;
+
+    string names [COUNT] = '{
+        "vdd_v", "vref_v", "divider_ratio", "offset_v", "load_reg_ohm", "line_gain",
+        "ref_start_s", "amp_start_s", "gate_drop_v", "gate_slew_v_per_s",
+        "soft_start_tau_s", "loop_ugf_hz",
+        "rejection_zero_hz", "rejection_peak_hz", "rejection_q"
+    };
+
+    // The reader needs spaces around '=', so that a line with anything left
+    // over (a unit, a second value) fails instead of being half read.
+    task automatic read_params(input string path);
+        int    file;
+        int    number;
+        int    words;
+        int    index;
+        string line;
+        string name;
+        string rest;
+        real   value;
+        real   values [COUNT];
+        bit    seen [COUNT];
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "ldo_model: cannot open parameter file '%s'", path);
+
+        foreach (seen[i])
+            seen[i] = 1'b0;
+
+        number = 0;
+        while ($fgets(line, file) > 0) begin
+            number++;
+            for (int i = 0; i < line.len(); i++)
+                if (line[i] == "#") begin
+                    line = line.substr(0, i - 1);
+                    break;
+                end
+
+            rest  = "";
+            words = $sscanf(line, "%s = %f %s", name, value, rest);
+            if (words <= 0)
+                continue;
+            if (words != 2 || value != value)
+                $fatal(1, "ldo_model: %s:%0d: not 'name = number': %s", path, number, line);
+
+            index = -1;
+            foreach (names[i])
+                if (names[i] == name)
+                    index = i;
+            if (index < 0)
+                $fatal(1, "ldo_model: %s:%0d: unknown parameter %s", path, number, name);
+            if (seen[index])
+                $fatal(1, "ldo_model: %s:%0d: %s given twice", path, number, name);
+            seen[index]   = 1'b1;
+            values[index] = value;
+        end
+        $fclose(file);
+
+        foreach (seen[i])
+            if (!seen[i])
+                $fatal(1, "ldo_model: %s: no %s", path, names[i]);
+
+        vdd_v             = values[0];
+        vref_v            = values[1];
+        divider_ratio     = values[2];
+        offset_v          = values[3];
+        load_reg_ohm      = values[4];
+        line_gain         = values[5];
+        ref_start_s       = values[6];
+        amp_start_s       = values[7];
+        gate_drop_v       = values[8];
+        gate_slew_v_per_s = values[9];
+        soft_start_tau_s  = values[10];
+        loop_ugf_hz       = values[11];
+        rejection_zero_hz = values[12];
+        rejection_peak_hz = values[13];
+        rejection_q       = values[14];
+
+        if (divider_ratio <= 0.0 || gate_slew_v_per_s <= 0.0 || soft_start_tau_s <= 0.0 ||
+            loop_ugf_hz <= 0.0 || rejection_zero_hz <= 0.0 || rejection_peak_hz <= 0.0 ||
+            rejection_q <= 0.0)
+            $fatal(1, "ldo_model: %s: a ratio, slew, time constant or frequency is not positive", path);
+    endtask
+
+    initial begin
+        string path;
+        if (!$value$plusargs("model_params=%s", path))
+            $fatal(1, "ldo_model: no +model_params=FILE");
+        read_params(path);
+    end
+
+    // -----------------------------------------------------------------------
+    // Supply rejection
+    // -----------------------------------------------------------------------
+
+    // vout / vdd falls from line_gain above the loop's zero and peaks at the
+    // pole pair where the loop gain runs out
+    function automatic real rejection_db(real f_hz);
+        real rise;
+        real x;
+        real numerator;
+        real denominator;
+        rise        = f_hz / rejection_zero_hz;
+        x           = f_hz / rejection_peak_hz;
+        numerator   = 1.0 + rise * rise;
+        denominator = (1.0 - x * x) * (1.0 - x * x) + (x / rejection_q) * (x / rejection_q);
+        return -20.0 * $log10((line_gain < 0.0 ? -line_gain : line_gain) * $sqrt(numerator / denominator));
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Static output
+    // -----------------------------------------------------------------------
+
+    function automatic real static_vout(real supply, real load);
+        return vref_v / divider_ratio + offset_v + load_reg_ohm * load + line_gain * (supply - vdd_v);
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Enable edges
+    // -----------------------------------------------------------------------
+
+    real t_bias;
+    real t_amp;
+    real t_pass;
+
+    always @(posedge bias_en) t_bias = $realtime * 1e-9;
+    always @(posedge amp_en)  t_amp  = $realtime * 1e-9;
+    always @(posedge pass_en) t_pass = $realtime * 1e-9;
+
+    // -----------------------------------------------------------------------
+    // Wake and regulation
+    // -----------------------------------------------------------------------
+    // The pass gate starts to fall once pass_en is high and the amplifier
+    // runs, which needs the reference started and the amplifier's own start
+    // after amp_en. vout stays discharged until the gate has slewed down to
+    // its drive at 1 mA, and then follows the soft start's exponential
+    // through a first-order loop at the unity-gain frequency.
+
+    real now;
+    real t_drive;
+    real t_on;
+    real target;
+    real tau_loop;
+
+    initial vout = 0.0;
+
+    always #(STEP_NS) begin
+        now = $realtime * 1e-9;
+
+        if (!(bias_en && amp_en && pass_en)) begin
+            vout = 0.0;
+        end else begin
+            t_drive = t_pass;
+            if (t_amp + amp_start_s > t_drive)
+                t_drive = t_amp + amp_start_s;
+            if (t_bias + ref_start_s > t_drive)
+                t_drive = t_bias + ref_start_s;
+            t_on = t_drive + gate_drop_v / gate_slew_v_per_s;
+
+            if (now < t_on) begin
+                vout = 0.0;
+            end else begin
+                target   = static_vout(vdd, iload) * (1.0 - $exp(-(now - t_pass) / soft_start_tau_s));
+                tau_loop = 1.0 / (2.0 * PI * loop_ugf_hz);
+                vout     = target + (vout - target) * $exp(-STEP_NS * 1e-9 / tau_loop);
+            end
+        end
+    end
+
+endmodule
