@@ -12,7 +12,7 @@ GMID_DECKS := gmid_nmos gmid_pmos pass_ff85 pass_ss_m40 pass_tt27
 CORE       := signoff/ea_core.toml
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl gmid layout layout-rules extract sim corners test signoff
+.PHONY: all rtl gmid layout layout-rules extract sim corners model-check model-params test signoff
 
 all: rtl
 
@@ -85,6 +85,29 @@ corners: rtl
 	$(PYTHON) scripts/corner_table.py build/corners/spec/values.csv $(REVIEW) --corners $(REVIEW_CORNERS) \
 	  > build/corners/table.rst || exit 1; \
 	cat build/corners/table.rst; exit $$status
+
+# ---------------------------------------------------------------------------
+# Real-number model against the transistors
+# ---------------------------------------------------------------------------
+
+MODEL_CORNERS := tt_3v3_27 ss_3v0_m40 ff_3v6_85 ss_3v0_85
+MODEL_CASES   := tests/cases/model
+
+# crossings.toml holds every corner, ss_3v0_85 included
+model-check: rtl
+	mkdir -p build/model
+	signoff sim $(REVIEW) model --corner $(CORNER) --out build/model/$(CORNER) -j 1 > build/model/$(CORNER).log 2>&1 || \
+	  { cat build/model/$(CORNER).log; exit 1; }
+	@grep -E '^(model_wake_us|spice_wake_us|wake_error_pct) ' build/model/$(CORNER)/spec/model/$(CORNER)/command.log
+	@grep -q '^row model_wake, met' build/model/$(CORNER).log || { grep '^row model_wake' build/model/$(CORNER).log; exit 1; }
+
+# the committed parameter files that the logic bench reads
+model-params: rtl
+	signoff sim $(REVIEW) model --corner $(shell echo $(MODEL_CORNERS) | tr ' ' ,) --out build/model-params -j 2
+	mkdir -p $(MODEL_CASES)
+	for corner in $(MODEL_CORNERS); do \
+	  cp build/model-params/spec/model/$$corner/$$corner.params $(MODEL_CASES)/ || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -169,11 +169,10 @@ module ldo_model (
     // -----------------------------------------------------------------------
     // Wake and regulation
     // -----------------------------------------------------------------------
-    // The pass gate starts to fall once pass_en is high and the amplifier
-    // runs, which needs the reference started and the amplifier's own start
-    // after amp_en. vout stays discharged until the gate has slewed down to
-    // its drive at 1 mA, and then follows the soft start's exponential
-    // through a first-order loop at the unity-gain frequency.
+    // The gate slews only once the reference and the amplifier have started,
+    // and vout stays at 0 V until the gate reaches its drive at 1 mA. The
+    // load-edge boost is left out. It holds the gate back during the soft
+    // start's ramp, most at slow-cold, so the model wakes early there.
 
     real now;
     real t_drive;

@@ -1,0 +1,169 @@
+# ---------------------------------------------------------------------------
+# test_ldo_model.py   real-number model and its parameter reader
+# ---------------------------------------------------------------------------
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import model_bench  # noqa: E402
+import settle  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+# The driver's en rises at 200.5 ns. wake_seq needs two clocks to synchronise
+# it and one to leave OFF, then 12 and 8 cycles of 50 ns: pass_en at 1350.5 ns.
+T_EN   = 200.5e-9
+T_PASS = 1350.5e-9
+TAU    = 200e-9
+
+# a loop far faster than the soft start, and a gate that turns on at once
+FAST = {
+    "vdd_v": 3.3, "vref_v": 0.6, "divider_ratio": 0.5, "offset_v": 0.001, "load_reg_ohm": -2.0,
+    "line_gain": 0.01, "ref_start_s": 2.5e-7, "amp_start_s": 2e-7, "gate_drop_v": 1e-3,
+    "gate_slew_v_per_s": 1e9, "soft_start_tau_s": TAU, "loop_ugf_hz": 1e12,
+    "rejection_zero_hz": 1e3, "rejection_peak_hz": 1e7, "rejection_q": 0.5,
+}
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "wake_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "wake_tb", "-o", str(path), str(model_bench.MODEL),
+                    str(model_bench.DRIVER), str(model_bench.SEQUENCER)], check=True)
+    return path
+
+
+def simulate(image, folder, params_text, vdd=3.3, iload=1e-3):
+    (folder / "model.params").write_text(params_text)
+    result = subprocess.run(["vvp", "-n", str(image), "+model_params=model.params", f"+vdd={vdd}",
+                             "+dvdd=1.2", f"+iload={iload}", "+wave=wave.txt"],
+                            cwd=folder, capture_output=True, text=True)
+    return result
+
+
+def params_text(folder, **changes):
+    model_bench.write_params(folder / "written.params", "test", {**FAST, **changes})
+    return (folder / "written.params").read_text()
+
+
+def wave(image, folder, **changes):
+    result = simulate(image, folder, params_text(folder, **changes))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return settle.read_waveform(folder / "wave.txt"), result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Known answers
+# ---------------------------------------------------------------------------
+
+def test_wake_follows_the_soft_start(image, tmp_path):
+    data, _ = wave(image, tmp_path)
+    result = settle.settle(data)
+    assert result["t_wake_us"] == pytest.approx((T_PASS - T_EN + TAU * math.log(100)) * 1e6, abs=3e-3)
+
+
+def test_wake_scales_with_the_soft_start(image, tmp_path):
+    data, _ = wave(image, tmp_path, soft_start_tau_s=2 * TAU)
+    result = settle.settle(data)
+    assert result["t_wake_us"] == pytest.approx((T_PASS - T_EN + 2 * TAU * math.log(100)) * 1e6, abs=5e-3)
+
+
+def test_static_output(image, tmp_path):
+    # 1.2 V + 1 mV offset - 2 ohm x 1 mA + 0.01 x (3.6 - 3.3) V
+    result = simulate(image, tmp_path, params_text(tmp_path), vdd=3.6)
+    assert result.returncode == 0
+    final = settle.settle(settle.read_waveform(tmp_path / "wave.txt"))["vout_final_v"]
+    assert final == pytest.approx(1.2 + 0.001 - 0.002 + 0.003, abs=1e-6)
+
+
+def test_vout_is_discharged_until_the_gate_turns_on(image, tmp_path):
+    # 0.1 V at 1 V/us: the gate reaches its drive 100 ns after pass_en
+    data, _ = wave(image, tmp_path, gate_drop_v=0.1, gate_slew_v_per_s=1e6)
+    time, vout = data["time"], data["v(vout)"]
+    assert np.all(vout[time < T_PASS + 99e-9] == 0.0)
+    assert np.all(vout[time > T_PASS + 102e-9] > 0.3)
+
+
+def test_slow_reference_holds_the_release(image, tmp_path):
+    # bias_en at 350.5 ns, reference started 2 us later, after pass_en
+    data, _ = wave(image, tmp_path, ref_start_s=2e-6)
+    time, vout = data["time"], data["v(vout)"]
+    assert np.all(vout[time < 2349e-9] == 0.0)
+    assert vout[time > 2352e-9][0] > 1.0
+
+
+def test_slow_amplifier_start_holds_the_release(image, tmp_path):
+    # amp_en at 950.5 ns, running 1 us later
+    data, _ = wave(image, tmp_path, amp_start_s=1e-6)
+    time, vout = data["time"], data["v(vout)"]
+    assert np.all(vout[time < 1949e-9] == 0.0)
+    assert vout[time > 1952e-9][0] > 0.9
+
+
+def test_loop_lag_slows_the_wake(image, tmp_path):
+    fast = settle.settle(wave(image, tmp_path)[0])["t_wake_us"]
+    slow = settle.settle(wave(image, tmp_path, loop_ugf_hz=1e6)[0])["t_wake_us"]
+    assert slow > fast + 0.05
+
+
+def test_rejection_at_10_khz(image, tmp_path):
+    _, printed = wave(image, tmp_path)
+    value = float(printed.split("model_psrr_10k_db = ")[1].split()[0])
+    x = 1e4 / 1e7
+    expected = -20 * math.log10(0.01 * math.sqrt((1 + 10.0 ** 2) / ((1 - x * x) ** 2 + (x / 0.5) ** 2)))
+    assert value == pytest.approx(expected, abs=1e-3)
+
+
+def test_committed_parameter_files_load(image, tmp_path):
+    files = sorted(CASES.glob("*.params"))
+    assert [path.stem for path in files] == sorted(["tt_3v3_27", "ss_3v0_m40", "ff_3v6_85", "ss_3v0_85"])
+    for path in files:
+        assert "Generated by" in path.read_text().split("\n\n")[0]
+        result = simulate(image, tmp_path, path.read_text())
+        assert result.returncode == 0, f"{path.name}: {result.stdout}"
+
+
+# ---------------------------------------------------------------------------
+# Parameter file faults
+# ---------------------------------------------------------------------------
+
+def edited(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: edited(text, "rejection_q       = 5.000000e-01\n", ""), "no rejection_q"),
+    (lambda text: edited(text, "= 2.000000e-07", "= 2.0e-07 s"), "not 'name = number'"),
+    (lambda text: edited(text, "loop_ugf_hz       =", "loop_ugf_hz:"), "not 'name = number'"),
+    (lambda text: edited(text, "= 1.000000e+12", "= fast"), "not 'name = number'"),
+    (lambda text: text + "loop_ugf_hz = 1e6\n", "given twice"),
+    (lambda text: text + "loop_gain = 1e6\n", "unknown parameter loop_gain"),
+    (lambda text: edited(text, "divider_ratio     = 5.000000e-01", "divider_ratio     = 0"), "not positive"),
+])
+def test_bad_parameter_file_stops_the_run(image, tmp_path, change, message):
+    result = simulate(image, tmp_path, change(params_text(tmp_path)))
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
+def test_missing_parameter_file_stops_the_run(image, tmp_path):
+    result = subprocess.run(["vvp", "-n", str(image), "+model_params=absent.params", "+vdd=3.3", "+dvdd=1.2",
+                             "+iload=1e-3", "+wave=wave.txt"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot open parameter file" in result.stdout
+
+
+def test_run_without_parameter_file_stops(image, tmp_path):
+    result = subprocess.run(["vvp", "-n", str(image), "+vdd=3.3", "+dvdd=1.2", "+iload=1e-3", "+wave=wave.txt"],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no +model_params" in result.stdout
