@@ -240,6 +240,13 @@ def ngspice(deck_text, name, folder):
     return text
 
 
+def wake_figures(path):
+    try:
+        return settle.settle(settle.read_waveform(path))
+    except settle.SettleError as error:
+        raise ModelError(f"{Path(path).name}: {error}")
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -260,6 +267,10 @@ def bench():
                      "$SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
                      "$ROOT": str(ROOT)}
 
+    # outputs of an earlier run must not stand in for a failed one
+    for name in ("rejection.txt", "model_wake.txt", settle.FILE_NAME):
+        (folder / name).unlink(missing_ok=True)
+
     # block figures
     text = ngspice(expand_deck((BENCHES / "blocks.sp").read_text(), BENCHES, substitutions), "blocks", folder)
     blocks = read_figures(text, BLOCK_FIGURES, "blocks.log")
@@ -279,11 +290,11 @@ def bench():
                 f"+dvdd={env['SIGNOFF_DVDD']}", f"+iload={WAKE_LOAD_A}", "+wave=model_wake.txt"],
                folder / "vvp.log", folder)
     model_rejection = read_figures(text, ("model_psrr_10k_db",), "vvp.log")
-    model = settle.settle(settle.read_waveform(folder / "model_wake.txt"))
+    model = wake_figures(folder / "model_wake.txt")
 
     # transistor wake
     ngspice(wake_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], substitutions), "wake", folder)
-    spice = settle.settle(settle.read_waveform(folder / settle.FILE_NAME))
+    spice = wake_figures(folder / settle.FILE_NAME)
 
     return {
         "wake_error_pct":     wake_error_pct(model["t_wake_us"], spice["t_wake_us"]),
@@ -299,7 +310,7 @@ def bench():
 def main():
     try:
         figures = bench()
-    except (ModelError, settle.SettleError, OSError) as error:
+    except (ModelError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

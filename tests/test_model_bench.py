@@ -208,3 +208,11 @@ def test_bench_without_signoff_environment_fails(monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "not set: SIGNOFF_DIR" in captured.err
+
+
+def test_unsettled_wake_names_its_file(tmp_path):
+    text = (ROOT / "tests" / "cases" / "settle" / "unsettled.txt").read_text()
+    (tmp_path / "model_wake.txt").write_text(text)
+    with pytest.raises(ModelError, match="model_wake.txt: vout ends outside the band"):
+        model_bench.wake_figures(tmp_path / "model_wake.txt")
+
