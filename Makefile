@@ -12,7 +12,7 @@ GMID_DECKS := gmid_nmos gmid_pmos pass_ff85 pass_ss_m40 pass_tt27
 CORE       := signoff/ea_core.toml
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl gmid layout layout-rules extract sim corners sweeps datasheet-plots model-check model-params test signoff
+.PHONY: all rtl gmid layout layout-rules extract sim corners sweeps datasheet-plots datasheet-table model-check model-params test signoff
 
 all: rtl
 
@@ -151,6 +151,11 @@ sweeps: rtl
 	signoff sim $(SWEEPS) line_sweep --corner $(SWEEP_CORNERS) --at iload=0.0,0.001,0.005 -j 4 --out build/sweeps/line; \
 	signoff sim $(SWEEPS) load_sweep --corner $(SWEEP_CORNERS) -j 4 --out build/sweeps/load; \
 	$(PYTHON) scripts/sweep_report.py build/sweeps --corners $(SWEEP_CORNERS) --out doc/sweeps --command "make sweeps"
+
+# Characteristics table of the datasheet, from the last whole sign-off run
+datasheet-table:
+	test -f build/signoff/regulator/spec/values.csv || { echo "run make signoff first" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py build/signoff/regulator/spec/values.csv > doc/characteristics.rst
 
 # Curves of the datasheet from the benches at the three corners
 datasheet-plots: rtl

@@ -4,7 +4,10 @@ vdd_good: vdd window detector thresholds, current, start and fall response
 * ---------------------------------------------------------------------------
 * Each case has its own detector, shifters and sources, so that the
 * detector's current is read from its own vdd source. ok is read after
-* level_down (vdd_ok), as the sequencer sees it.
+* level_down (vdd_ok), as the sequencer sees it. Every vdd starts at 0 V and
+* reaches its first level in 1 us, because an operating point with vdd up
+* has to pick a side of each hysteresis and level_up latch, and at
+* ff_3v6_m40 it found none.
 
 vdvdd     dvdd   0  {dvdd}
 vref      vref0  0  0.6
@@ -34,32 +37,32 @@ xw_seq    seq_in  0  cparasitic c=2f
 * ---------------------------------------------------------------------------
 
 * thresholds: 2.0 to 3.3 V and back at 20 mV/us
-vdd_th    vdd_th    0  pwl(0 2.0 2u 2.0 67u 3.3 72u 3.3 137u 2.0)
-vsh_th    vsh_th    0  pwl(0 2.0 2u 2.0 67u 3.3 72u 3.3 137u 2.0)
+vdd_th    vdd_th    0  pwl(0 0 1u 2.0 2u 2.0 67u 3.3 72u 3.3 137u 2.0)
+vsh_th    vsh_th    0  pwl(0 0 1u 2.0 2u 2.0 67u 3.3 72u 3.3 137u 2.0)
 ven_th    en_th     0  {dvdd}
 xcase_th  dvdd vdd_th vsh_th vref en_th ok_th  vdd_good_load
 
 * start: vdd steady at 3.0 V, host enable at 2 us
-vdd_st    vdd_st    0  3.0
-vsh_st    vsh_st    0  3.0
+vdd_st    vdd_st    0  pwl(0 0 1u 3.0)
+vsh_st    vsh_st    0  pwl(0 0 1u 3.0)
 ven_st    en_st     0  pwl(0 0 2u 0 2.001u {dvdd})
 xcase_st  dvdd vdd_st vsh_st vref en_st ok_st  vdd_good_load
 
 * start below range: vdd steady at 2.3 V, host enable at 2 us
-vdd_sl    vdd_sl    0  2.3
-vsh_sl    vsh_sl    0  2.3
+vdd_sl    vdd_sl    0  pwl(0 0 1u 2.3)
+vsh_sl    vsh_sl    0  pwl(0 0 1u 2.3)
 ven_sl    en_sl     0  pwl(0 0 2u 0 2.001u {dvdd})
 xcase_sl  dvdd vdd_sl vsh_sl vref en_sl ok_sl  vdd_good_load
 
 * current: corner vdd, enabled to 8 us, then disabled
-vdd_cur   vdd_cur   0  {vdd}
-vsh_cur   vsh_cur   0  {vdd}
+vdd_cur   vdd_cur   0  pwl(0 0 1u {vdd})
+vsh_cur   vsh_cur   0  pwl(0 0 1u {vdd})
 ven_cur   en_cur    0  pwl(0 {dvdd} 8u {dvdd} 8.001u 0)
 xcase_cur dvdd vdd_cur vsh_cur vref en_cur ok_cur  vdd_good_load
 
 * fall: 3.3 to 0 V in 1 us from 10 us
-vdd_fa    vdd_fa    0  pwl(0 3.3 10u 3.3 11u 0)
-vsh_fa    vsh_fa    0  pwl(0 3.3 10u 3.3 11u 0)
+vdd_fa    vdd_fa    0  pwl(0 0 1u 3.3 10u 3.3 11u 0)
+vsh_fa    vsh_fa    0  pwl(0 0 1u 3.3 10u 3.3 11u 0)
 ven_fa    en_fa     0  {dvdd}
 xcase_fa  dvdd vdd_fa vsh_fa vref en_fa ok_fa  vdd_good_load
 
@@ -87,8 +90,8 @@ tran 2n 137u 0 10n
 let half_dvdd = v(dvdd)[0] / 2
 
 * thresholds
-meas tran vth_rise_v find v(vdd_th) when v(ok_th)=$&half_dvdd rise=1
-meas tran vth_fall_v find v(vdd_th) when v(ok_th)=$&half_dvdd fall=1
+meas tran vth_rise_v find v(vdd_th) when v(ok_th)=$&half_dvdd rise=1 from=2u
+meas tran vth_fall_v find v(vdd_th) when v(ok_th)=$&half_dvdd fall=1 from=2u
 let hysteresis_mv = (vth_rise_v - vth_fall_v) * 1000
 print hysteresis_mv
 
@@ -109,7 +112,7 @@ print ivdd_on_ua ivdd_off_ua
 
 * fall response
 meas tran ok_before_fall_v find v(ok_fa) at=10u
-meas tran v_at_low_v find v(vdd_fa) when v(ok_fa)=$&half_dvdd fall=1
+meas tran v_at_low_v find v(vdd_fa) when v(ok_fa)=$&half_dvdd fall=1 from=9u
 
 * supply ramp from 0 V and the low supply
 meas tran v_ramp_ok_v find v(vdd_ra) when v(ok_ra)=$&half_dvdd rise=1

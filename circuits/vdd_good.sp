@@ -44,15 +44,16 @@ xd_pd    pd     pd     vdd    vdd  sg13_hv_pmos w=0.5u l=1u   ng=1   $ one unit
 xup      good   pd     vdd    vdd  sg13_hv_pmos w=2u   l=1u   ng=4   $ four units, full reference current
 xdown    good   ntap   vss    vss  sg13_hv_nmos w=2u   l=2u   ng=4   $ as xd_tap
 xclamp   good   en_b   vss    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1  $ switch only, starts good low
+xpd_off  pd     en     vdd    vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1   $ switch only, starts pd at vdd, as after a long power-down
 
 * ---------------------------------------------------------------------------
 * Output
 * ---------------------------------------------------------------------------
 
-xnand_pa good_n good   vdd    vdd  sg13_hv_pmos w=1u   l=0.4u ng=1
+xnand_pa good_n good   vdd    vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1   $ small, good swings on 0.6 uA
 xnand_pb good_n en     vdd    vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1
-xnand_na good_n good   nand_m vss  sg13_hv_nmos w=0.5u l=1u   ng=1   $ long, trips early on a falling good
-xnand_nb nand_m en     vss    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
+xnand_na good_n good   nand_m vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ trips near 1.2 V, so good need not rise far at enable
+xnand_nb nand_m en     vss    vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ as xnand_na
 xinv_p   ok     good_n vdd    vdd  sg13_hv_pmos w=1u   l=0.4u ng=1
 xinv_n   ok     good_n vss    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 

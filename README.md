@@ -26,20 +26,25 @@ every other block is on vdd.
  | 20 MHz   |--pass_en-------------+             |  inp=vref_ss inn=fb    |
  |          |<-en, rst_n           v             +--out(gate)---comp------+
  |          |--> ready      +------------+             |          ^
- +----------+     vref ---->| soft_start |--vref_ss    v          |
-                            +------------+   +--------------------|----+
-                                             | pass_stage: pass PMOS,  |
-                                             | gate damping, divider,  |--> vout
-                                             | Cc vout->comp, Cout,    |
-                                             | load-edge boost         |
-                                             +-------------------------+
+ |          |     vref ---->| soft_start |--vref_ss    v          |
+ |          |               +------------+   +--------------------|----+
+ |          |                                | pass_stage: pass PMOS,  |
+ |          |                                | gate damping, divider,  |--> vout
+ |          |  level_down  +----------+      | Cc vout->comp, Cout,    |
+ |          |<--vdd_ok-----| vdd_good |<-en  | load-edge boost         |
+ +----------+              +----------+      +-------------------------+
 ```
 
 ref_beta also sends 1 uA (ibst) to the load-edge boost in pass_stage. The
 boost is a dead-zone pair that compares vref_ss with a copy of fb, which
-vout drives through 0.25 pF. It stays off at rest and drives the gate
+vout drives through 0.5 pF. It stays off at rest and drives the gate
 through 25:1 mirrors when vout moves fast, so a 100 ns load edge is
 corrected faster than the amplifier's 20 uA output can slew the gate.
+
+vdd_good compares a divided vdd with vref while en is high and drives
+vdd_ok low below its threshold, which clears the sequencer as en does. A
+supply dip with the regulator enabled therefore runs the whole wake again,
+soft start included, once vdd is back.
 
 The blocks are hand-written SPICE subcircuits in `circuits/`, one a file.
 `ldo.sp` joins the analog blocks and `ldo_top.sp` adds the sequencer
@@ -116,9 +121,23 @@ and at ten crossings of the supply, temperature and process ranges
 (`review/crossings.toml`, not run by CI), and prints the table that
 `doc/corners.rst` holds.
 
-The other targets are `make gmid` (gm/Id curves of the sg13_hv devices and
-the pass device table, plots in `doc/img/`), `make rtl` (the Icarus image of
-the sequencer) and `make test`.
+The other targets are listed in the next table. None of them is run by CI
+except through `make test` and `signoff run`.
+
+| Target | What it does |
+|---|---|
+| `make rtl` | the Icarus image of the sequencer for d_cosim |
+| `make test` | synthesis check of the RTL and the pytest suite |
+| `make gmid` | gm/Id curves of the sg13_hv devices and the pass device table, plots in `doc/img/` |
+| `make sim CORNER=...` | the sequenced wake at one corner, and its plot in `build/wake_CORNER.png` |
+| `make model-check CORNER=...` | the real-number model against the transistor wake at one corner, both wake times and the error |
+| `make model-params` | the model's parameter files in `tests/cases/model/`, which the logic bench reads |
+| `make logic-bench`, `make reset-test` | the self-checking sequencer bench around the model, and the reset test |
+| `make flow` | the sequencer through the stock OpenROAD flow, with its violations and slack |
+| `make sweeps` | supply and load sweeps at the three corners, tables and plots in `doc/sweeps/` |
+| `make corners` | the benches at the locked corners and ten crossings, table in `doc/corners.rst` |
+| `make datasheet-plots` | the datasheet's curves in `doc/img/` |
+| `make datasheet-table` | the datasheet's characteristics table from the last `make signoff` |
 
 The error amplifier core is drawn by `layout/ea_core.py`, a KLayout script
 that places the kit's SG13_dev cells and wires them. `make layout` writes
@@ -145,7 +164,9 @@ across a short space are flagged, not only a wide line beside a narrow one.
 
 ## 4 Documents
 
-`doc/design_review.rst` keeps the review of the plan, of the first
-landing and of the blocks added since, with the test that covers each
-finding. `doc/corners.rst` holds the figures at the review corners. `doc/failures.rst` keeps each design failure met, with
-its cause and fix.
+`doc/datasheet.rst` is the macro's datasheet. `doc/design_review.rst` keeps
+the review of the plan, of the first landing and of the blocks added
+since, with the test that covers each finding. `doc/corners.rst` holds the
+figures at the review corners, and `doc/sweeps/` the supply and load
+sweeps. `doc/model.rst` describes the real-number model. `doc/failures.rst`
+keeps each design failure met, with its cause and fix.
