@@ -167,14 +167,19 @@ are the thirteen of ``make corners`` (section 3).
      - ready is a timer, so a clock 20% fast raises ready before vout has
        settled at slow MOS, 3.0 V, 85 C.
      - misleads the host
-     - Open. The datasheet states the clock range, and the logic bench
-       checks ready against the model.
-     - logic bench, not built yet (signoff/pending).
+     - The datasheet states a clock range of 10 to 21 MHz. The logic
+       bench runs the sequencer with the real-number model at both ends
+       of it, with the parameters of tt_3v3_27, ss_3v0_m40 and ss_3v0_85,
+       and counts a failure where ready rises before vout is within 1%.
+     - logic bench, row logic_bench (failures = 0).
    * - L4
      - The benches drive clk, en and rst_n from ideal sources.
      - bench realism
-     - Open, with the logic bench.
-     - wake and ipd benches, not changed yet.
+     - clk, en and rst_n now pass through 500 Ohm and 0.5 pF from the
+       host and a kit input cell (sg13g2_buf_1) on dvdd inside the macro
+       before the cosim bridges. ipd prints the dvdd current beside the
+       vdd current.
+     - wake, ipd and vdd_dip benches.
    * - L5
      - The signoff library listed ea_core beside its two subcircuits, so a
        schematic copy of ea_fc or bias_cascode could be simulated beside
@@ -195,9 +200,12 @@ are the thirteen of ``make corners`` (section 3).
      - vdd collapses and returns in 1 us with the regulator enabled, the
        soft start is not reset, and vout peaks near 2.5 V.
      - damages the load
-     - Open. A vdd-good detector that restarts the sequence comes with
-       the sequencer's next changes.
-     - vdd_dip bench, not built yet (signoff/pending).
+     - A vdd-good detector (vdd_good) compares a divided vdd with vref
+       while en is high. Its output, shifted to dvdd, clears the sequencer
+       as en does, so a return runs the whole wake with the soft start.
+       Its review is in section 1.4.
+     - vdd_dip bench, rows vdd_dip_peak (at most 1.32 V) and
+       vdd_dip_return, at every corner.
    * - L8
      - At power-down the vout discharge pulled comp to -0.51 V at
        tt_3v3_27 and -0.59 V at ss_3v0_m40 through Cc, and fold_l to
