@@ -5,16 +5,17 @@
 `timescale 1ns / 1ps
 
 module ldo_model (
+    input  logic en,
     input  logic bias_en,
     input  logic amp_en,
     input  logic pass_en,
     input  real  vdd,
     input  real  iload,
-    output real  vout
+    output real  vout,
+    output logic vdd_ok
 );
 
     localparam real STEP_NS = 1.0;
-    localparam real PI      = 3.14159265358979;
 
     // -----------------------------------------------------------------------
     // Parameters, read from +model_params=FILE
@@ -31,17 +32,20 @@ module ldo_model (
     real gate_drop_v;
     real gate_slew_v_per_s;
     real soft_start_tau_s;
-    real loop_ugf_hz;
+    real track_tau_s;
+    real ok_start_s;
+    real vdd_fall_v;
+    real vdd_rise_v;
     real rejection_zero_hz;
     real rejection_peak_hz;
     real rejection_q;
 
-    localparam int COUNT = 15;
+    localparam int COUNT = 18;
 
     string names [COUNT] = '{
         "vdd_v", "vref_v", "divider_ratio", "offset_v", "load_reg_ohm", "line_gain",
         "ref_start_s", "amp_start_s", "gate_drop_v", "gate_slew_v_per_s",
-        "soft_start_tau_s", "loop_ugf_hz",
+        "soft_start_tau_s", "track_tau_s", "ok_start_s", "vdd_fall_v", "vdd_rise_v",
         "rejection_zero_hz", "rejection_peak_hz", "rejection_q"
     };
 
@@ -110,22 +114,30 @@ module ldo_model (
         gate_drop_v       = values[8];
         gate_slew_v_per_s = values[9];
         soft_start_tau_s  = values[10];
-        loop_ugf_hz       = values[11];
-        rejection_zero_hz = values[12];
-        rejection_peak_hz = values[13];
-        rejection_q       = values[14];
+        track_tau_s       = values[11];
+        ok_start_s        = values[12];
+        vdd_fall_v        = values[13];
+        vdd_rise_v        = values[14];
+        rejection_zero_hz = values[15];
+        rejection_peak_hz = values[16];
+        rejection_q       = values[17];
 
         if (divider_ratio <= 0.0 || gate_slew_v_per_s <= 0.0 || soft_start_tau_s <= 0.0 ||
-            loop_ugf_hz <= 0.0 || rejection_zero_hz <= 0.0 || rejection_peak_hz <= 0.0 ||
-            rejection_q <= 0.0)
+            track_tau_s <= 0.0 || ok_start_s <= 0.0 || rejection_zero_hz <= 0.0 ||
+            rejection_peak_hz <= 0.0 || rejection_q <= 0.0)
             $fatal(1, "ldo_model: %s: a ratio, slew, time constant or frequency is not positive", path);
+        if (vdd_fall_v <= 0.0 || vdd_rise_v <= vdd_fall_v)
+            $fatal(1, "ldo_model: %s: vdd_fall_v must be positive and below vdd_rise_v", path);
     endtask
+
+    bit loaded = 1'b0;
 
     initial begin
         string path;
         if (!$value$plusargs("model_params=%s", path))
             $fatal(1, "ldo_model: no +model_params=FILE");
         read_params(path);
+        loaded <= 1'b1;
     end
 
     // -----------------------------------------------------------------------
@@ -155,6 +167,35 @@ module ldo_model (
     endfunction
 
     // -----------------------------------------------------------------------
+    // vdd-good detector
+    // -----------------------------------------------------------------------
+    // The comparator acts at once on vdd. Only the start from en takes
+    // ok_start_s, so vdd returning above vdd_rise_v with en high sets vdd_ok
+    // without a delay.
+
+    bit supply_good  = 1'b0;
+    int en_edges     = 0;
+    int started_edge = -1;
+
+    always @(vdd or loaded)
+        if (loaded) begin
+            if (vdd >= vdd_rise_v)
+                supply_good = 1'b1;
+            else if (vdd < vdd_fall_v)
+                supply_good = 1'b0;
+        end
+
+    // Every en edge is counted, so a start still pending when en falls is
+    // ignored when it lands.
+    always @(en) begin
+        en_edges++;
+        if (en)
+            started_edge <= #(ok_start_s * 1.0e9) en_edges;
+    end
+
+    assign vdd_ok = en && supply_good && started_edge == en_edges;
+
+    // -----------------------------------------------------------------------
     // Enable edges
     // -----------------------------------------------------------------------
 
@@ -170,15 +211,15 @@ module ldo_model (
     // Wake and regulation
     // -----------------------------------------------------------------------
     // The gate slews only once the reference and the amplifier have started,
-    // and vout stays at 0 V until the gate reaches its drive at 1 mA. The
-    // load-edge boost is left out. It holds the gate back during the soft
-    // start's ramp, most at slow-cold, so the model wakes early there.
+    // and vout stays at 0 V until the gate reaches its drive at 1 mA. vout
+    // then follows the soft start through a lag of track_tau_s, which was
+    // taken with the load-edge boost biased, because the boost resists the
+    // ramp and slows the wake most at slow-cold.
 
     real now;
     real t_drive;
     real t_on;
     real target;
-    real tau_loop;
 
     initial vout = 0.0;
 
@@ -198,9 +239,8 @@ module ldo_model (
             if (now < t_on) begin
                 vout = 0.0;
             end else begin
-                target   = static_vout(vdd, iload) * (1.0 - $exp(-(now - t_pass) / soft_start_tau_s));
-                tau_loop = 1.0 / (2.0 * PI * loop_ugf_hz);
-                vout     = target + (vout - target) * $exp(-STEP_NS * 1e-9 / tau_loop);
+                target = static_vout(vdd, iload) * (1.0 - $exp(-(now - t_pass) / soft_start_tau_s));
+                vout   = target + (vout - target) * $exp(-STEP_NS * 1e-9 / track_tau_s);
             end
         end
     end

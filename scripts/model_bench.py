@@ -29,13 +29,14 @@ LOAD_STEP_A   = 5e-3
 WAKE_LOAD_A   = 1e-3
 LOW_PHASE_DEG = 10.0
 
-BLOCK_FIGURES  = ("gate_drop_v", "loop_ugf_hz", "ref_start_s", "gate_slew_v_per_s",
-                  "amp_start_s", "soft_start_tau_s")
-STATIC_FIGURES = ("vdd_v", "vref_v", "divider_ratio", "vout0_v", "vout5_v", "psrr_10k_db")
+BLOCK_FIGURES    = ("gate_drop_v", "track_tau_s", "ref_start_s", "gate_slew_v_per_s",
+                    "amp_start_s", "soft_start_tau_s")
+DETECTOR_FIGURES = ("ok_start_s", "vdd_fall_v", "vdd_rise_v", "ok_before_v")
+STATIC_FIGURES   = ("vdd_v", "vref_v", "divider_ratio", "vout0_v", "vout5_v", "psrr_10k_db")
 
 PARAMETERS = ("vdd_v", "vref_v", "divider_ratio", "offset_v", "load_reg_ohm", "line_gain",
               "ref_start_s", "amp_start_s", "gate_drop_v", "gate_slew_v_per_s",
-              "soft_start_tau_s", "loop_ugf_hz",
+              "soft_start_tau_s", "track_tau_s", "ok_start_s", "vdd_fall_v", "vdd_rise_v",
               "rejection_zero_hz", "rejection_peak_hz", "rejection_q")
 
 
@@ -151,7 +152,19 @@ def rejection_fit(frequency, response):
 # Parameters
 # ---------------------------------------------------------------------------
 
-def model_parameters(static, blocks, rejection):
+def detector_parameters(figures, vdd, dvdd):
+    """Start and thresholds of the vdd-good detector, checked for sense."""
+    if figures["ok_before_v"] >= dvdd / 2:
+        raise ModelError(f"vdd_ok is at {figures['ok_before_v']:.3g} V before en rises")
+    if figures["ok_start_s"] <= 0:
+        raise ModelError(f"vdd_ok rises {figures['ok_start_s']:.3g} s after en, not later")
+    if not 0 < figures["vdd_fall_v"] < figures["vdd_rise_v"] < vdd:
+        raise ModelError(f"thresholds {figures['vdd_fall_v']:.4g} V falling and {figures['vdd_rise_v']:.4g} V "
+                         f"rising are not in order below {vdd:g} V")
+    return {name: figures[name] for name in ("ok_start_s", "vdd_fall_v", "vdd_rise_v")}
+
+
+def model_parameters(static, blocks, detector, rejection):
     vout_ideal = static["vref_v"] / static["divider_ratio"]
     params = {
         "vdd_v":         static["vdd_v"],
@@ -160,6 +173,7 @@ def model_parameters(static, blocks, rejection):
         "offset_v":      static["vout0_v"] - vout_ideal,
         "load_reg_ohm":  (static["vout5_v"] - static["vout0_v"]) / LOAD_STEP_A,
         **{name: blocks[name] for name in BLOCK_FIGURES},
+        **detector,
         **rejection,
     }
     return {name: params[name] for name in PARAMETERS}
@@ -274,11 +288,14 @@ def bench():
     # block figures
     text = ngspice(expand_deck((BENCHES / "blocks.sp").read_text(), BENCHES, substitutions), "blocks", folder)
     blocks = read_figures(text, BLOCK_FIGURES, "blocks.log")
+    text = ngspice(expand_deck((BENCHES / "detector.sp").read_text(), BENCHES, substitutions), "detector", folder)
+    detector = detector_parameters(read_figures(text, DETECTOR_FIGURES, "detector.log"),
+                                   float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_DVDD"]))
     text = ngspice(expand_deck((BENCHES / "ldo_static.sp").read_text(), BENCHES, substitutions), "ldo_static", folder)
     static = read_figures(text, STATIC_FIGURES, "ldo_static.log")
     rejection = rejection_fit(*read_response(folder / "rejection.txt"))
 
-    params = model_parameters(static, blocks, rejection)
+    params = model_parameters(static, blocks, detector, rejection)
     params_path = folder / f"{corner}.params"
     write_params(params_path, corner, params)
 

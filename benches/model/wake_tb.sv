@@ -16,6 +16,7 @@ module wake_tb;
     logic amp_en;
     logic pass_en;
     logic ready;
+    logic vdd_ok;
 
     real vdd;
     real dvdd;
@@ -26,7 +27,7 @@ module wake_tb;
         .clk     (clk),
         .rst_n   (rst_n),
         .en      (en),
-        .vdd_ok  (1'b1),
+        .vdd_ok  (vdd_ok),
         .bias_en (bias_en),
         .amp_en  (amp_en),
         .pass_en (pass_en),
@@ -34,19 +35,21 @@ module wake_tb;
     );
 
     ldo_model ldo (
+        .en      (en),
         .bias_en (bias_en),
         .amp_en  (amp_en),
         .pass_en (pass_en),
         .vdd     (vdd),
         .iload   (iload),
-        .vout    (vout)
+        .vout    (vout),
+        .vdd_ok  (vdd_ok)
     );
 
     // -----------------------------------------------------------------------
     // Stimulus
     // -----------------------------------------------------------------------
     // Edges sit at the 50% points of the deck's 1 ns source ramps: clock
-    // rising at 0.5 ns, rst_n low from 20.5 to 80.5 ns, en rising at 200.5 ns.
+    // rising at 0.5 ns, rst_n low from 20.5 to 80.5 ns, en rising at 202.5 ns.
 
     string wave_path;
     int    wave;
@@ -73,7 +76,7 @@ module wake_tb;
     initial begin
         #20.5  rst_n = 1'b0;
         #60.0  rst_n = 1'b1;
-        #120.0 en    = 1'b1;
+        #122.0 en    = 1'b1;
     end
 
     // -----------------------------------------------------------------------
