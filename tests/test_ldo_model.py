@@ -18,17 +18,22 @@ import settle  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 
-# The driver's en rises at 200.5 ns. wake_seq needs two clocks to synchronise
-# it and one to leave OFF, then 12 and 8 cycles of 50 ns: pass_en at 1350.5 ns.
-T_EN   = 200.5e-9
-T_PASS = 1350.5e-9
-TAU    = 200e-9
+# The driver's en rises at 202.5 ns and vdd_ok 1 ns later. wake_seq needs two
+# clocks to synchronise it and one to leave OFF, then 12 and 8 cycles of 50 ns:
+# pass_en at 1350.5 ns.
+T_EN     = 202.5e-9
+T_PASS   = 1350.5e-9
+PERIOD   = 50e-9
+TAU      = 200e-9
+DETECTOR = ROOT / "tests" / "cases" / "model" / "detector_tb.sv"
 
-# a loop far faster than the soft start, and a gate that turns on at once
+# a loop far faster than the soft start, a gate that turns on at once and a
+# detector that starts at once
 FAST = {
     "vdd_v": 3.3, "vref_v": 0.6, "divider_ratio": 0.5, "offset_v": 0.001, "load_reg_ohm": -2.0,
     "line_gain": 0.01, "ref_start_s": 2.5e-7, "amp_start_s": 2e-7, "gate_drop_v": 1e-3,
-    "gate_slew_v_per_s": 1e9, "soft_start_tau_s": TAU, "loop_ugf_hz": 1e12,
+    "gate_slew_v_per_s": 1e9, "soft_start_tau_s": TAU, "track_tau_s": 1e-12,
+    "ok_start_s": 1e-9, "vdd_fall_v": 2.7, "vdd_rise_v": 2.8,
     "rejection_zero_hz": 1e3, "rejection_peak_hz": 1e7, "rejection_q": 0.5,
 }
 
@@ -108,10 +113,72 @@ def test_slow_amplifier_start_holds_the_release(image, tmp_path):
     assert vout[time > 1952e-9][0] > 0.9
 
 
-def test_loop_lag_slows_the_wake(image, tmp_path):
-    fast = settle.settle(wave(image, tmp_path)[0])["t_wake_us"]
-    slow = settle.settle(wave(image, tmp_path, loop_ugf_hz=1e6)[0])["t_wake_us"]
-    assert slow > fast + 0.05
+def lagged_settling(tau_ramp, tau_lag):
+    """Time for a first-order lag of 1 - exp(-t / tau_ramp) to come within 1%."""
+    def error(t):
+        return (tau_ramp * math.exp(-t / tau_ramp) - tau_lag * math.exp(-t / tau_lag)) / (tau_ramp - tau_lag)
+    low, high = 0.0, 50 * tau_ramp
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if error(middle) > 0.01 else (low, middle)
+    return low
+
+
+def test_wake_follows_the_tracking_lag(image, tmp_path):
+    # 1.2 V target, 1 mV offset, -2 mV of load regulation: the band is 1% of 1.199 V
+    data, _ = wave(image, tmp_path, track_tau_s=100e-9)
+    expected = T_PASS - T_EN + lagged_settling(TAU, 100e-9)
+    assert settle.settle(data)["t_wake_us"] == pytest.approx(expected * 1e6, abs=5e-3)
+
+
+def test_tracking_lag_is_not_the_ramp():
+    # the lag adds about 0.14 us here, far beyond the tolerance above
+    assert lagged_settling(TAU, 100e-9) - TAU * math.log(100) > 0.1e-6
+
+
+# ---------------------------------------------------------------------------
+# vdd-good detector
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ok_start_s, cycles", [(40e-9, 0), (60e-9, 1)])
+def test_detector_start_can_cost_a_clock(image, tmp_path, ok_start_s, cycles):
+    # en at 202.5 ns: vdd_ok before the edge at 250.5 ns is caught by it, and
+    # after it waits for the next one
+    data, _ = wave(image, tmp_path, ok_start_s=ok_start_s)
+    expected = T_PASS + cycles * PERIOD - T_EN + TAU * math.log(100)
+    assert settle.settle(data)["t_wake_us"] == pytest.approx(expected * 1e6, abs=3e-3)
+
+
+def test_no_wake_below_the_rising_threshold(image, tmp_path):
+    result = simulate(image, tmp_path, params_text(tmp_path, vdd_fall_v=3.1, vdd_rise_v=3.4), vdd=3.3)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = settle.read_waveform(tmp_path / "wave.txt")
+    assert np.all(data["v(vout)"] == 0.0)
+    assert np.all(data["v(ready)"] == 0.0)
+
+
+@pytest.fixture(scope="module")
+def detector_image(tmp_path_factory):
+    path = tmp_path_factory.mktemp("detector") / "detector_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "detector_tb", "-o", str(path), str(model_bench.MODEL),
+                    str(DETECTOR)], check=True)
+    return path
+
+
+def test_detector_edges(detector_image, tmp_path):
+    (tmp_path / "model.params").write_text(params_text(tmp_path, ok_start_s=50e-9))
+    result = subprocess.run(["vvp", "-n", str(detector_image), "+model_params=model.params"],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    edges = []
+    for line in result.stdout.splitlines():
+        if line.startswith("vdd_ok "):
+            words = line.split()
+            edges.append((int(words[1]), float(words[3])))
+    edges = [edge for edge in edges if edge[1] > 0]
+    # start, fall below 2.7 V, no return at 2.75 V, return at 2.85 V, en low,
+    # a start cut short, a full start, en low, a start with vdd low, vdd back
+    assert edges == [(1, 150.0), (0, 600.0), (1, 800.0), (0, 900.0), (1, 1150.0), (0, 1300.0), (1, 1600.0)]
 
 
 def test_rejection_at_10_khz(image, tmp_path):
@@ -143,11 +210,14 @@ def edited(text, old, new):
 @pytest.mark.parametrize("change, message", [
     (lambda text: edited(text, "rejection_q       = 5.000000e-01\n", ""), "no rejection_q"),
     (lambda text: edited(text, "= 2.000000e-07", "= 2.0e-07 s"), "not 'name = number'"),
-    (lambda text: edited(text, "loop_ugf_hz       =", "loop_ugf_hz:"), "not 'name = number'"),
-    (lambda text: edited(text, "= 1.000000e+12", "= fast"), "not 'name = number'"),
-    (lambda text: text + "loop_ugf_hz = 1e6\n", "given twice"),
-    (lambda text: text + "loop_gain = 1e6\n", "unknown parameter loop_gain"),
+    (lambda text: edited(text, "track_tau_s       =", "track_tau_s:"), "not 'name = number'"),
+    (lambda text: edited(text, "= 1.000000e-12", "= fast"), "not 'name = number'"),
+    (lambda text: text + "track_tau_s = 1e-7\n", "given twice"),
+    (lambda text: text + "loop_ugf_hz = 1e6\n", "unknown parameter loop_ugf_hz"),
     (lambda text: edited(text, "divider_ratio     = 5.000000e-01", "divider_ratio     = 0"), "not positive"),
+    (lambda text: edited(text, "ok_start_s        = 1.000000e-09", "ok_start_s        = 0"), "not positive"),
+    (lambda text: edited(text, "vdd_fall_v        = 2.700000e+00", "vdd_fall_v        = 2.9"),
+     "below vdd_rise_v"),
 ])
 def test_bad_parameter_file_stops_the_run(image, tmp_path, change, message):
     result = simulate(image, tmp_path, change(params_text(tmp_path)))

@@ -52,13 +52,17 @@ module wake_seq_tb;
         .ready   (ready)
     );
 
+    // The bench drives the sequencer's vdd_ok itself, so the model's own
+    // detector output is left open.
     ldo_model model (
+        .en      (en),
         .bias_en (bias_en),
         .amp_en  (amp_en),
         .pass_en (pass_en),
         .vdd     (vdd),
         .iload   (iload),
-        .vout    (vout)
+        .vout    (vout),
+        .vdd_ok  ()
     );
 
     logic [3:0] code;
