@@ -130,6 +130,8 @@ module ldo_model (
             $fatal(1, "ldo_model: %s: vdd_fall_v must be positive and below vdd_rise_v", path);
     endtask
 
+    // loaded is set with a nonblocking write, so that the detector's first
+    // look at vdd comes after the bench has set it at time 0.
     bit loaded = 1'b0;
 
     initial begin

@@ -19,11 +19,11 @@ PARAMS      = ROOT / "tests" / "cases" / "model"
 RESET_BENCH = ROOT / "benches" / "logic" / "wake_seq_reset_tb.sv"
 LOGIC_BENCH = ROOT / "benches" / "logic" / "wake_seq_tb.sv"
 
-# Clock range over which ready follows settling, checked at both ends. The
-# model allows 29 MHz at ss_3v0_m40, its slowest corner, but wakes about a
-# fifth earlier than the transistors. Their wake of 2.64 us at ss_3v0_m40
-# (doc/corners.rst) leaves ready late enough only up to about 22 MHz, so the
-# range stops at 21 MHz.
+# Clock range over which ready follows settling, checked at both ends. At
+# ss_3v0_m40, the slowest corner, the model keeps ready late enough up to
+# 24 MHz and the transistor wake (2.75 us at 20 MHz) up to about 23 MHz,
+# where vout is 0.98% below its final value at ready. The range stops at
+# 21 MHz, where the transistors are settled 0.16 us before ready.
 CLK_MIN_MHZ = 10.0
 CLK_NOM_MHZ = 20.0
 CLK_MAX_MHZ = 21.0
