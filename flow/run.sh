@@ -6,7 +6,8 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-work=$root/build/flow
+# signoff gives each run its own folder
+work=${SIGNOFF_DIR:-$root/build}/flow
 jobs=${FLOW_JOBS:-2}
 
 for tool in openroad yosys klayout make python3; do
