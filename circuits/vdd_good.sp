@@ -12,50 +12,57 @@
 * Switched supply and divider
 * ---------------------------------------------------------------------------
 
-xhead    vsw    en_b   vdd    vdd  sg13_hv_pmos w=4u   l=0.4u ng=1   $ under 5 mV drop at 2 uA
-xdiode   vtop   vtop   vsw    vsw  sg13_hv_pmos w=2.5u l=1u   ng=5   $ five units, 1 uA at tt
+xhead    vsw    en_b   vdd    vdd  sg13_hv_pmos w=4u    l=0.4u ng=1   $ under 5 mV drop at 2 uA
+xdiode   vtop   vtop   vsw    vsw  sg13_hv_pmos w=2.5u  l=1u   ng=5   $ five units, 0.8 uA at tt
 
-xr_top   vtop   tap    vss         rhigh w=0.5u l=600u b=0           $ 1.9 MOhm
-xr_mid   tap    hys    vss         rhigh w=0.5u l=253u b=0           $ 0.82 MOhm
-xr_hys   hys    vss    vss         rhigh w=0.5u l=22u  b=0           $ 130 mV of hysteresis
-xhys     hys    good_n vss    vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ switch only, shorts xr_hys while ok is low
+* Held at vss while disabled, because a floating switched supply left the
+* operating point of benches that start with vdd up to gmin stepping alone.
+xsw_off  vsw    en_b   vss    vss  sg13_hv_nmos w=0.5u  l=0.45u ng=1  $ switch only
+
+xr_top   vtop   tap    vss         rhigh w=0.5u l=660u b=0            $ 2.1 MOhm, rising threshold 2.7 V at tt
+xr_mid   tap    hys    vss         rhigh w=0.5u l=291u b=0            $ 0.94 MOhm
+xr_hys   hys    vss    vss         rhigh w=0.5u l=25u  b=0            $ 130 mV of hysteresis
+xhys     hys    good_n vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1  $ switch only, shorts xr_hys while ok is low
 
 * tap coupling
-* At enable only vtop moves, and xc_top sets tap at the divider ratio of the
-* rising threshold, so enabling at a low vdd gives no ok pulse. When vdd
-* falls, xc_lead acts with xc_top and tap falls faster than the divider
-* ratio, which makes up for the comparator delay. Keep the two in this ratio.
-xc_top   vtop   tap    cap_cmim w=5u   l=5u                          $ 38 fF
-xc_lead  vdd    tap    cap_cmim w=6.3u l=6.3u                        $ 60 fF
+* At enable only vtop moves, and xc_top sets tap just under the divider ratio
+* of the rising threshold, so enabling at a low vdd gives no ok pulse. When
+* vdd falls, xc_lead acts with xc_top and tap falls faster than the divider
+* ratio, which makes up for the comparator delay. The start time follows the
+* ratio of xc_top to the parasitic load of tap closely. At ss_3v0_m40, 8%
+* less xc_top takes it from 63 to 102 ns, and 8% more lets an enable 30 mV
+* under the rising threshold pulse ok. Check both after any change on tap.
+xc_top   vtop   tap    cap_cmim w=4.85u l=4.85u                       $ 35 fF
+xc_lead  vdd    tap    cap_cmim w=6.8u  l=6.8u                        $ 69 fF
 
 * ---------------------------------------------------------------------------
 * Comparator
 * ---------------------------------------------------------------------------
 
-xtail    tail   vtop   vsw    vsw  sg13_hv_pmos w=1.5u l=1u   ng=3   $ three units of xdiode, 0.6 uA
-xin_tap  ntap   tap    tail   tail sg13_hv_pmos w=4u   l=2u   ng=1   $ 8 um2 against offset, own well
-xin_ref  nref   vref   tail   tail sg13_hv_pmos w=4u   l=2u   ng=1   $ as xin_tap
-xd_tap   ntap   ntap   vss    vss  sg13_hv_nmos w=2u   l=2u   ng=4   $ four units
-xd_ref   nref   nref   vss    vss  sg13_hv_nmos w=2u   l=2u   ng=4   $ four units
+xtail    tail   vtop   vsw    vsw  sg13_hv_pmos w=2u    l=1u   ng=4   $ four units of xdiode, 0.65 uA
+xin_tap  ntap   tap    tail   tail sg13_hv_pmos w=8u    l=2u   ng=2   $ 16 um2 against offset, own well
+xin_ref  nref   vref   tail   tail sg13_hv_pmos w=8u    l=2u   ng=2   $ as xin_tap
+xd_tap   ntap   ntap   vss    vss  sg13_hv_nmos w=1u    l=4u   ng=2   $ two units, long against mismatch
+xd_ref   nref   nref   vss    vss  sg13_hv_nmos w=1u    l=4u   ng=2   $ as xd_tap
 
 * good: up by the reference side, down by the tap side
-xfold    pd     nref   vss    vss  sg13_hv_nmos w=0.5u l=2u   ng=1   $ one unit, a quarter of the reference side
-xd_pd    pd     pd     vdd    vdd  sg13_hv_pmos w=0.5u l=1u   ng=1   $ one unit
-xup      good   pd     vdd    vdd  sg13_hv_pmos w=2u   l=1u   ng=4   $ four units, full reference current
-xdown    good   ntap   vss    vss  sg13_hv_nmos w=2u   l=2u   ng=4   $ as xd_tap
-xclamp   good   en_b   vss    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1  $ switch only, starts good low
-xpd_off  pd     en     vdd    vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1   $ switch only, starts pd at vdd, as after a long power-down
+xfold    pd     nref   vss    vss  sg13_hv_nmos w=0.5u  l=4u   ng=1   $ one unit, half the reference side
+xd_pd    pd     pd     vdd    vdd  sg13_hv_pmos w=0.5u  l=2u   ng=1   $ one unit
+xup      good   pd     vdd    vdd  sg13_hv_pmos w=1u    l=2u   ng=2   $ two units, full reference current
+xdown    good   ntap   vss    vss  sg13_hv_nmos w=1u    l=4u   ng=2   $ as xd_tap
+xclamp   good   en_b   vss    vss  sg13_hv_nmos w=0.5u  l=0.45u ng=1  $ switch only, starts good low
+xpd_off  pd     en     vdd    vdd  sg13_hv_pmos w=0.5u  l=0.4u ng=1   $ switch only, starts pd at vdd, as after a long power-down
 
 * ---------------------------------------------------------------------------
 * Output
 * ---------------------------------------------------------------------------
 
-xnand_pa good_n good   vdd    vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1   $ small, good swings on 0.6 uA
-xnand_pb good_n en     vdd    vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1
-xnand_na good_n good   nand_m vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ trips near 1.2 V, so good need not rise far at enable
-xnand_nb nand_m en     vss    vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ as xnand_na
-xinv_p   ok     good_n vdd    vdd  sg13_hv_pmos w=1u   l=0.4u ng=1
-xinv_n   ok     good_n vss    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
+xnand_pa good_n good   vdd    vdd  sg13_hv_pmos w=0.5u  l=0.4u ng=1   $ small, good swings on 0.65 uA
+xnand_pb good_n en     vdd    vdd  sg13_hv_pmos w=0.5u  l=0.4u ng=1
+xnand_na good_n good   nand_m vss  sg13_hv_nmos w=1u    l=0.45u ng=1  $ trips near 1.2 V, so good need not rise far at enable
+xnand_nb nand_m en     vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1  $ as xnand_na
+xinv_p   ok     good_n vdd    vdd  sg13_hv_pmos w=1u    l=0.4u ng=1
+xinv_n   ok     good_n vss    vss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 
 * wire loads
 xw_vsw   vsw    vss  cparasitic c=3f
