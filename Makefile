@@ -121,7 +121,7 @@ model-check: rtl
 
 # the committed parameter files that the logic bench reads
 model-params: rtl
-	signoff sim $(REVIEW) model --corner $(shell echo $(MODEL_CORNERS) | tr ' ' ,) --out build/model-params -j 2
+	signoff sim $(REVIEW) model --corner $(shell echo $(MODEL_CORNERS) | tr ' ' ,) --out build/model-params -j 4
 	mkdir -p $(MODEL_CASES)
 	for corner in $(MODEL_CORNERS); do \
 	  cp build/model-params/spec/model/$$corner/$$corner.params $(MODEL_CASES)/ || exit 1; \
