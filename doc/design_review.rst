@@ -287,3 +287,79 @@ Two observations were not counted as faults. The 10 ns load edges reach
 the fastest edge. A vdd ramp with the enables already high lifts vout to
 1.45 V at ss_3v0_m40, which the host condition that en stays low until
 vdd is in range excludes.
+
+1.4 Review of the vdd-good detector
+==========================================================================
+
+The vdd-good detector (vdd_good with its level_up and level_down), its
+path into the sequencer's clear, and the vdd_dip bench were reviewed
+against the specification and the plan by working concrete cases at the
+worst corners, with mismatch, at the crossing corners and in copies of the
+bench decks. The review reported four faults, listed below with the fix
+or the reason for none and the run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - With mismatch the rising threshold reached mean + 3 sigma of
+       2.98 V at ss_3v0_m40 and 3.01 V at ss_bcs_3v0_m40 (40 seeds,
+       sigma 52 mV). In one seed at ss_bcs_3v0_m40 vdd_ok stayed low for
+       38 us at a steady 3.0 V, so the regulator never woke. No row held
+       the thresholds.
+     - regulator stays off at a valid supply
+     - The comparator's mirrors were made long and its pair wider, which
+       took sigma to 12 mV, and the rising threshold was lowered by
+       60 mV. Rows now hold the thresholds, the hysteresis and the start
+       time at every corner, and the rising threshold at mean + 3 sigma
+       of 10 samples at ss_3v0_m40.
+     - vdd_good bench, rows vdd_good_rise (at most 2.95 V),
+       vdd_good_rise_mismatch (at most 2.98 V), vdd_good_fall (at least
+       2.3 V), vdd_good_hysteresis and vdd_good_start. Before sign-off:
+       rising 2.60 to 2.77 V, 2.81 V at 3 sigma.
+   * - V2
+     - vdd_dip at tt_3v3_27 stopped in its operating point, because the
+       detector's switched supply floated while en was low.
+     - the row could not be measured
+     - The switched supply is held at vss while the detector is
+       disabled.
+     - vdd_dip at every corner, rows vdd_dip_peak and vdd_dip_return.
+   * - V3
+     - A dip with edges faster than about 100 ns passes the detector:
+       vdd 3.3 to 2.0 V and back with 50 ns edges lifted vout to 1.339 V
+       at tt_3v3_27, and to 1.6 V with 20 ns edges to 1.493 V.
+     - damages the load under fast supply steps
+     - None in this release. The datasheet states that vdd falls and
+       returns no faster than 1 us, the case the vdd_dip bench holds. A
+       fast path that pulls the pass gate to vdd on a supply step is
+       left to the larger-capacitor mode.
+     - vdd_dip bench at 1 us edges. The fast cases were run once, in
+       the review only.
+   * - V4
+     - A 200 ns dip to 2.5 V trips the detector on its return, the
+       discharge empties vout within 70 ns, and ready is back 3 us later.
+     - output outage
+     - None. A dip below the falling threshold restarts the wake by
+       design, and the datasheet says so. Ride-through would need a
+       deglitch and a discharge that waits, which the specification does
+       not ask for.
+     - vdd_dip bench (1 us edges).
+
+The review found the following sound, on the schematic before the fixes
+above. Over twelve corners the thresholds spanned 2.61 to 2.86 V rising
+and 2.48 to 2.74 V falling, with 122 to 130 mV of hysteresis, a start of
+37 to 77 ns, 0.99 to 2.81 uA while enabled and at most 0.2 nA disabled.
+ok stayed below 2 uV at 1.6 V. Dips to 1.6 V and 0 V held for longer
+than 1 us restarted the wake with no overshoot, and vout went no lower
+than -6.6 mV. A vdd ramp from 0 V with en already high gave ready at
+about 14 us at ss_3v0_m40 and no overshoot. The wake at ss_3v0_m40 and at
+the crossings, en toggling while the detector starts, supply ripple and
+runt pulses on vdd_ok at the asynchronous clear were not run in the
+review. The last was judged by reading the RTL, since d_cosim cannot show
+it.

@@ -202,3 +202,25 @@ names a corner outside the locked three.
     phase it measured. en now rises 2 ns after a clock edge in the wake,
     ipd and vdd_dip benches, the phase that the synchroniser just misses,
     so every wake figure includes its longest wait.
+
+16. **vdd-good threshold under mismatch.** The first detector had its
+    comparator's mirrors at 0.5 um width, and the rising threshold's
+    sigma was 52 mV. At ss_bcs_3v0_m40 its mean + 3 sigma was 3.01 V,
+    and one seed held vdd_ok low at a steady 3.0 V, so the regulator
+    would never wake. Long mirror units, a pair of 16 um2 and a 60 mV
+    lower rising threshold give a sigma of 12 mV and 2.81 V at 3 sigma
+    (ss_3v0_m40). The thresholds are now rows.
+
+17. **Floating supply of the disabled detector.** With en low, the
+    detector's switched supply and the nodes below it were held by
+    nothing, and the vdd_dip bench at tt_3v3_27 stopped in its operating
+    point. An nMOS now holds the switched supply at vss while the
+    detector is off.
+
+18. **Model wake without the boost.** The first model took the soft
+    start's tracking lag from the loop's unity-gain frequency, with the
+    load-edge boost unbiased. At ss_3v0_m40 the boost's pull-up resists
+    the gate during the ramp, and the model woke 11% early, 13% once the
+    detector's start was in the transistor wake. The lag now comes from
+    a closed-loop release with the boost biased, and the detector is in
+    the model, which leaves 1.7% at that corner.
