@@ -80,7 +80,7 @@ vref                               \-            0.600 V     \-
 Load current                       0 mA          \-          5 mA
 Load capacitance (besides the      \-            10 pF       \-
 on-chip 50 pF)
-clk frequency                      CLK_MIN       20 MHz      CLK_MAX
+clk frequency                      10 MHz        20 MHz      21 MHz
 Load edge, 5 mA step               100 ns        \-          \-
 =================================  ============  ==========  ===========
 
@@ -93,18 +93,25 @@ check them.
 - dvdd is present whenever vdd is. With dvdd at 0 V and vdd up, the level
   shifters hold every enable low (rows powerup_nodvdd and powerup_ramp),
   but the regulator cannot be enabled.
-- en is held low until vdd is in range at power-up. The vdd-good detector
-  holds the sequencer in OFF below its threshold, so an early en only
-  delays the wake.
+- en is held low until vdd is in range at power-up. An early en is
+  tolerated, because the vdd-good detector holds the sequencer in OFF
+  below its rising threshold. On a 10 us vdd ramp at ss_3v0_m40 with en
+  already high, ready rose at about 14 us with no overshoot (review of
+  the detector).
 - vref is present at 0.6 V whenever en is high, because the vdd-good
   detector compares vdd against it.
-- The clock stays within CLK_MIN to CLK_MAX. ready is counted in clock
+- The clock stays within 10 to 21 MHz. ready is counted in clock
   cycles, not measured, and over that range it rises only after vout is
   within 1% of its final value at the slowest corner. The clock may stop
   while en is low, since en clears the sequencer without a clock.
 - Load steps of 5 mA take 100 ns or longer. A 10 ns edge is beyond what
-  the 60 pF on the output can absorb, and vout then reaches LOAD_10NS_HIGH
-  on release and LOAD_10NS_LOW on rise at the worst review corner.
+  the 60 pF on the output can absorb. vout then reaches 2.05 V on release
+  and 0.84 V on rise over the three sign-off corners (load_step bench,
+  ``signoff run signoff/regulator.toml``), and 2.10 V and 0.80 V at the
+  worst review corner (``make corners``, doc/corners.rst).
+- vdd falls and returns no faster than 1 us, the case that the vdd_dip
+  bench holds. A dip with 50 ns edges can pass the vdd-good detector
+  unseen and lift vout to 1.34 V (review finding V3).
 
 4 Electrical characteristics
 ----------------------------
@@ -124,27 +131,28 @@ The supply and load sweeps of ``make sweeps`` (doc/sweeps, transistors,
 core extracted) give the line and load regulation in the next table, over
 3.0 to 3.6 V and 0 to 5 mA at the three corners.
 
-========================  =========  =================
-Characteristic            Worst      Where
-========================  =========  =================
-Line regulation           LINE_REG   LINE_WHERE
-Load regulation           LOAD_REG   LOAD_WHERE
-========================  =========  =================
+========================  ===========  ================
+Characteristic            Worst        Where
+========================  ===========  ================
+Line regulation           49 uV/V      ff_3v6_85, 5 mA
+Load regulation           -9.7 uV/mA   ff_3v6_85
+========================  ===========  ================
 
 4.1 Noise
 ~~~~~~~~~
 
 The output noise is an estimate from ngspice's .noise analysis of the
-regulator with its enables held high, at 1 mA (bench noise, transistors,
-core extracted). The reference is taken as quiet, so the figures are the
-regulator's own. The sequencer is idle once ready is up, so its clock
-adds no noise that this estimate leaves out.
+regulator with its enables held high, at 1 mA (bench noise, run by
+``make datasheet-plots``, transistors, core extracted). The reference is
+taken as quiet, so the figures are the regulator's own. The clock and the
+sequencer on dvdd are not in the estimate, because ngspice has no
+periodic noise analysis.
 
 =========================================  ===========  ===========
-Figure                                     tt_3v3_27    Worst
+Figure                                     tt_3v3_27    ff_3v6_85
 =========================================  ===========  ===========
-Output noise density at 10 kHz             NOISE_10K    NOISE_10K_W
-Integrated output noise, 10 Hz to 10 MHz   NOISE_RMS    NOISE_RMS_W
+Output noise density at 10 kHz             163 nV/rtHz  177 nV/rtHz
+Integrated output noise, 10 Hz to 10 MHz   314 uV rms   338 uV rms
 =========================================  ===========  ===========
 
 5 Operation
@@ -168,10 +176,14 @@ RELEASE  36      and pass_en               soft start ramps vout to 1.2 V
 READY    \-      and ready                 regulating
 =======  ======  ========================  =======================================
 
-At 20 MHz ready rises 2.9 to 2.95 us after en. vout is within 1% of its
-final value before that at every corner (section 4). The wake curve below
-is from ``make sim CORNER=ss_3v0_m40`` (transistors with the sequencer in
-d_cosim, core extracted).
+en is synchronised only once vdd_ok is high, so the vdd-good detector's
+start (37 to 63 ns) can cost one clock cycle. At 20 MHz ready rises 2.95
+to 3.00 us after en, and vout is within 1% of its final value before that
+at every corner (section 4). The wake curve below is the plot that
+``make sim CORNER=ss_3v0_m40`` draws (transistors with the sequencer in
+d_cosim, core extracted), committed as doc/img/wake.png. The step near
+0.6 V is the load-edge boost resisting the soft start's ramp, which costs
+about 0.26 us at this corner (failure note 11).
 
 .. image:: img/wake.png
 
@@ -190,24 +202,27 @@ The vdd-good detector compares a divided vdd with vref while en is high.
 Below its falling threshold it drives vdd_ok low, which clears the
 sequencer as en does. When vdd returns above the rising threshold the
 whole sequence runs again, soft start included, so vout comes back without
-overshoot. The detector draws DET_IQ from vdd while enabled and nothing
-while en is low. Its figures are in the next table (bench vdd_good,
-transistors).
+overshoot. The detector draws 1.8 uA from vdd while enabled at tt_3v3_27
+(1.1 to 3.2 uA over the corners) and nothing while en is low. A dip below
+the falling threshold restarts the wake however short it is, so a 200 ns
+dip to 2.5 V costs a 3 us outage of vout (review finding V4). The
+detector's figures are in the next table (bench vdd_good in
+``signoff run signoff/regulator.toml``, transistors, schematic).
 
 ==========================  ===========  ===========  ===========
 Figure                      Min          Typ          Max
 ==========================  ===========  ===========  ===========
-Falling threshold           DET_FALL_MIN DET_FALL     DET_FALL_MAX
-Rising threshold            DET_RISE_MIN DET_RISE     DET_RISE_MAX
-Start from en               \-           DET_T        DET_T_MAX
+Falling threshold           2.47 V       2.55 V       2.65 V
+Rising threshold            2.60 V       2.68 V       2.77 V
+Start from en               37 ns        47 ns        63 ns
 ==========================  ===========  ===========  ===========
 
 6 Typical curves
 ----------------
 
-Each curve below is drawn by ``make datasheet-plots`` (scripts/datasheet_plots.py)
-from the loop, psrr, load_step and noise benches at the three corners, on
-transistors with the core extracted.
+Each curve below is drawn by ``make datasheet-plots``
+(scripts/datasheet_plots.py) from the loop, psrr, load_step and noise
+benches at the three corners, on transistors with the core extracted.
 
 Loop gain and phase at no load and at 5 mA:
 
@@ -257,7 +272,7 @@ next table.
 =====================  ==================================  ==============================================
 Item                   Published design                    Here, and why
 =====================  ==================================  ==============================================
-Devices                0.18 um 3.3 V-class MOS             sg13_hv_nmos and sg13_hv_pmos, the kit's
+Devices                0.18 um MOS at 3 V                  sg13_hv_nmos and sg13_hv_pmos, the kit's
                                                            devices rated for 3.6 V
 Supply                 3 V                                 3.0 to 3.6 V, the regulator's input range
 Input pair             at 1.5 V common mode                PMOS pair at 0.6 V, because the reference sits
@@ -269,7 +284,7 @@ L                      1.17 um, intrinsic gain above 200   1 um for the pair, mi
                                                            offset
 gm/Id                  11 pair, 9 sources, 10 elsewhere    11 to 12 pair, 9 sources, 10 elsewhere; 15 in
                                                            the top cascode for headroom
-Top mirror             1:1                                 1:2, so the output branch carries 20 uA and the
+Top mirror             equal branches, 45 uA a side        1:2, so the output branch carries 20 uA and the
                                                            amplifier's Gm is 1.5 gm of the pair
 Bias                   five mirrored bias voltages         wide-swing cascode bias from the 10 uA
                                                            reference, with the top cascode rebiased so the
@@ -285,16 +300,30 @@ reached here in the next table, as context. It is not this macro's
 specification. The figures here are for the extracted core at the worst of
 the three corners.
 
-=========================  ======================  ====================
-Figure                     Published specification  Here
-=========================  ======================  ====================
-DC gain                    above 60 dB             EA_GAIN
-Unity-gain frequency,      above 5 MHz             EA_UGBW
-5 pF
-Phase margin               above 45 degrees        EA_PM
-Supply current             under 100 uA            EA_CURRENT
-Reference current          10 uA                   10 uA (ref_beta)
-=========================  ======================  ====================
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Figure
+     - Published specification
+     - Here
+   * - DC gain
+     - above 60 dB
+     - 82.4 dB (ea_gain)
+   * - Unity-gain frequency into 5 pF
+     - above 5 MHz
+     - 5.51 MHz (ea_ugbw)
+   * - Phase margin
+     - above 45 degrees
+     - not run alone; the regulator's loop, which the amplifier closes,
+       has 65.1 degrees at worst (loop_pm)
+   * - Supply current
+     - under 100 uA
+     - 70 uA by design (50 uA amplifier, 20 uA cascode bias), not run
+       alone
+   * - Reference current
+     - 10 uA
+     - 10 uA nominal from ref_beta
 
 9 Verification
 --------------

@@ -54,48 +54,62 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file.
 
 The table gives the worst figure of each row over the corners that the row
 names, with the corner where it occurs. The figures come from
-`signoff run signoff/regulator.toml` on the commit that carries this table.
-Every bench simulates the error amplifier core as extracted from its
-layout and the other blocks from their schematics with estimated wire
-loads. The corners are tt_3v3_27, ss_3v0_m40 and ff_3v6_85.
+`signoff run signoff/regulator.toml` on the commit that carries this table,
+which ends SIGNOFF PASS, as does `signoff run signoff/ea_core.toml`. Every
+bench simulates the error amplifier core as extracted from its layout and
+the other blocks from their schematics with estimated wire loads. The
+corners are tt_3v3_27, ss_3v0_m40 and ff_3v6_85. The datasheet
+(`doc/datasheet.rst`) gives the least, typical and greatest figures.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| vout, 0 and 5 mA, mean +- 3 sigma of 20 samples | 1.164 to 1.236 V | 1.1877 to 1.2121 V | ff_3v6_85 | extracted core |
-| iq, no load | at most 120 uA | 115.6 uA | tt_3v3_27 | extracted core |
-| ipd, power-down | at most 1 uA | 0.0041 uA | ff_3v6_85 | extracted core |
-| wake, 1 mA, sequencer acting | at most 3 us | 2.64 us | ss_3v0_m40 | extracted core |
+| vout, 0 and 5 mA, mean +- 3 sigma of 20 samples | 1.164 to 1.236 V | 1.1879 to 1.2120 V | ff_3v6_85 | extracted core |
+| iq, no load | at most 120 uA | 117.5 uA | tt_3v3_27 | extracted core |
+| ipd, power-down | at most 1 uA | 0.0045 uA | ff_3v6_85 | extracted core |
+| wake, 1 mA, sequencer acting | at most 3 us | 2.74 us | ss_3v0_m40 | extracted core |
 | loop_pm, 0 and 5 mA | at least 45 deg | 65.1 deg | ff_3v6_85, 0 mA | extracted core |
 | psrr at 10 kHz, 1 mA | at least 40 dB | 71.4 dB | ss_3v0_m40 | extracted core |
 | ea_gain | at least 60 dB | 82.4 dB | ff_3v6_85 | extracted core |
 | function_typical, vout at ready | 1.164 to 1.236 V | 1.199 V | tt_3v3_27 | extracted core |
 | function, vout at ready | 1.164 to 1.236 V | 1.197 V | ss_3v0_m40 | extracted core |
-| ref_start | at most 1 us | 0.25 us | ss_3v0_m40 | extracted core |
+| ref_start | at most 1 us | 0.25 us | ss_3v0_m40 | schematic |
+| model_wake, model against transistors | at most 15% | 1.7% | ss_3v0_m40 | model |
+| logic_bench, failures | 0 | 0 | (RTL) | RTL and model |
+| logic_reset, unknown outputs | 0 | 0 | (RTL) | RTL |
+| flow_violations, routing | 0 | 0 | (flow) | OpenROAD flow |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 25.9 ns, 0.10 ns | slow and fast libraries | OpenROAD flow |
 | loop_gm (project row) | at least 10 dB | 11.8 dB | ff_3v6_85, 5 mA | extracted core |
 | wake_overshoot (project row) | at most 120 mV | 0 mV | every corner | extracted core |
 | powerup_ramp, powerup_nodvdd (project rows) | at most 0.3 V | 0.4 mV | ff_3v6_85 | schematic |
-| ea_gain_mismatch, 10 samples (project row) | at least 60 dB | 81.7 dB | ff_3v6_85 | extracted core |
-| ref_ramp_start, 10 us vdd ramp (project row) | at most 8.3 us | 6.77 us | ss_3v0_m40 | extracted core |
+| ea_gain_mismatch, 10 samples (project row) | at least 60 dB | 81.3 dB | ff_3v6_85 | extracted core |
+| ref_ramp_start, 10 us vdd ramp (project row) | at most 8.3 us | 6.77 us | ss_3v0_m40 | schematic |
 | pd_comp_low, pd_fold_low (project rows) | at least -0.3 V | -0.019 V, -0.029 V | ff_3v6_85 | extracted core |
-| boost_down_rest, boost_up_rest, 20 samples (project rows) | at most 0.3 V | 0.148 V, 0.148 V | ff_3v6_85 | extracted core |
+| boost_down_rest, boost_up_rest, 20 samples (project rows) | at most 0.3 V | 0.144 V, 0.148 V | ff_3v6_85 | extracted core |
 | load_release, 5 to 0 mA in 100 ns (project row) | at most 1.32 V | 1.294 V | ss_3v0_m40 | extracted core |
 | load_rise, 0 to 5 mA in 100 ns (project row) | at least 1.08 V | 1.108 V | ss_3v0_m40 | extracted core |
-| wake_stretch (stretch) | at most 1 us | 2.64 us, missed | ss_3v0_m40 | extracted core |
+| vdd_dip_peak, vdd to 0 V or 1.6 V and back in 1 us (project row) | at most 1.32 V | 1.1995 V | every corner | extracted core |
+| vdd_dip_return (project row) | 1.164 to 1.236 V | 1.1995 V | every corner | extracted core |
+| vdd_good_rise, vdd_good_fall (project rows) | at most 2.95 V, at least 2.3 V | 2.773 V, 2.473 V | ss_3v0_m40, ff_3v6_85 | schematic |
+| vdd_good_rise_mismatch, mean + 3 sigma of 10 samples (project row) | at most 2.98 V | 2.813 V | ss_3v0_m40 | schematic |
+| vdd_good_hysteresis, vdd_good_start (project rows) | at least 50 mV, at most 100 ns | 125 mV, 63 ns | ff_3v6_85, ss_3v0_m40 | schematic |
+| wake_stretch (stretch) | at most 1 us | 2.74 us, missed | ss_3v0_m40 | extracted core |
 | ea_ugbw into 5 pF (stretch) | at least 3 MHz | 5.51 MHz | ss_3v0_m40 | extracted core |
 
-In one ea_ol run (tt_3v3_27, mismatch sample 3) ngspice found the
-operating point only by its transient fallback, and signoff says so in a
-note. That sample's gain, 83.3 dB, lies among the other samples' at
-tt_3v3_27.
+In four runs (dc_out at ss_3v0_m40, mismatch samples 8 and 15, and ea_ol
+at ss_3v0_m40, samples 7 and 8) ngspice found the operating point only by
+its transient fallback, and signoff says so in a note. Both benches
+measure after a transient of several us, and the figures of those samples
+lie among the other samples' at that corner.
 
-Load edges faster than 100 ns are outside the rows. With 10 ns edges vout
-reaches 2.10 V on release and 0.80 V on rise at worst over the review
-corners (`make corners`), and the datasheet will state that limit.
+Load edges faster than 100 ns and vdd edges faster than 1 us are outside
+the rows, and the datasheet states both limits as host conditions.
 
-The model, the logic bench, the reset test and the OpenROAD flow are not
-built yet, so their rows (model_wake, logic_bench, logic_reset and the three
-flow rows) are open. `signoff/pending` lists them with every other part not
-built yet, and CI prints it.
+The four planted faults are each caught: discharge_polarity (a swapped
+discharge gate, caught by iq), soft_start_length (the soft start's
+resistor drawn at the wrong length, which also moves the model's wake,
+caught by wake), sync_skip (the sequencer taking en from the first
+synchroniser stage, caught by logic_bench) and mirror_drain (a top mirror device drawn onto
+the wrong drain in the layout, caught by LVS in `signoff/ea_core.toml`).
 
 ## 3 Use
 
