@@ -4,11 +4,12 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import sys
 
 import numpy as np
+
+from settle import SettleError, read_waveform
 
 VOUT_MIN   = 1.164
 VOUT_MAX   = 1.236
@@ -27,34 +28,18 @@ class SweepError(Exception):
 
 def read_sweep(path, column):
     """Sweep variable and one column from ngspice wrdata (wr_singlescale, wr_vecnames)."""
-    if not os.path.isfile(path):
+    try:
+        with open(path) as handle:
+            scale = handle.readline().split()
+    except OSError:
         raise SweepError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line for line in handle if line.strip()]
-    if not lines:
+    if not scale:
         raise SweepError(f"{path}: empty")
-    names = lines[0].split()
-    if column not in names or len(names) < 2:
-        raise SweepError(f"{path}: no column {column} in {lines[0].strip()}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names):
-            raise SweepError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise SweepError(f"{path}:{number}: not a number: {line.strip()}")
-    if len(rows) < 3:
-        raise SweepError(f"{path}: fewer than three points")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise SweepError(f"{path}: a value is not finite")
-    sweep, value = table[:, 0], table[:, names.index(column)]
-    if np.any(np.diff(sweep) <= 0):
-        raise SweepError(f"{path}: the swept value does not rise")
-    return sweep, value
+    try:
+        wave = read_waveform(path, (column,), scale[0])
+    except SettleError as error:
+        raise SweepError(str(error))
+    return wave[scale[0]], wave[column]
 
 
 def slope(sweep, value):
