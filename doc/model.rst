@@ -115,17 +115,14 @@ the committed parameter files. The wake is at 1 mA, and the rejection is at
 ==========  ==========  ===============  =====  ===============  ====================
 Corner      Model wake  Transistor wake  Error  Model rejection  Transistor rejection
 ==========  ==========  ===============  =====  ===============  ====================
-tt_3v3_27   2.295 us    not measured            72.2 dB          71.9 dB
-ss_3v0_m40  2.690 us    2.753 us         2.3%   71.1 dB          71.1 dB
+tt_3v3_27   2.295 us    2.280 us         0.7%   72.2 dB          71.9 dB
+ss_3v0_m40  2.690 us    2.737 us         1.7%   71.1 dB          71.1 dB
 ff_3v6_85   2.051 us    2.053 us         0.1%   71.8 dB          71.8 dB
-ss_3v0_85   2.341 us    2.339 us         0.1%   71.0 dB          70.8 dB
+ss_3v0_85   2.341 us    2.339 us         0.1%   70.9 dB          70.8 dB
 ==========  ==========  ===============  =====  ===============  ====================
 
-At tt_3v3_27 the transistor wake of ``benches/wake.sp`` stops in its
-operating point ("timestep too small"), in the model bench and in the
-bench ``wake`` alike, so that corner has no error figure. Its parameter file
-comes from the same run, which writes it before the transistor wake, and was
-copied from ``build/model-params`` because make stops at the failed run.
+The same figures at the three sign-off corners come out of
+``signoff run signoff/regulator.toml``, whose row model_wake holds them.
 
 The remaining error at ss_3v0_m40 is at release. In the regulator fb leaves
 0 V about 60 ns later than in the block simulation, where the amplifier has
