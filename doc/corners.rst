@@ -72,9 +72,10 @@ of the locked rows (dB, MHz, V, uA, us, deg and mV).
 The table predates the vdd-good detector and the kit input cells on clk,
 en and rst_n, and it was not run again after them. At the three locked
 corners these added 1.8 uA to iq at tt_3v3_27 and up to one clock cycle
-to the wake (2.74 us at ss_3v0_m40 in the sign-off run), and left the
-other rows within their last digit. The detector's own figures at six of
-the review corners are in section 1.4 of the design review.
+to the wake (2.74 us at ss_3v0_m40 in the sign-off run), raised ipd at
+ff_3v6_85 from 0.0041 to 0.0045 uA, and moved the other rows by no more
+than their last printed digit. The detector's own figures at twelve
+corners are in section 1.4 of the design review.
 
 ================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
 Row               tt_3v3_27       ss_3v0_m40      ff_3v6_85       ss_3v0_85       ff_3v0_85       ff_3v6_m40      sf_3v0_m40      sf_3v6_85       fs_3v0_m40      fs_3v6_85       ss_bcs_3v0_m40  ff_wcs_3v6_85   ss_wcs_3v0_85
