@@ -71,10 +71,12 @@ of the locked rows (dB, MHz, V, uA, us, deg and mV).
 
 The table predates the vdd-good detector and the kit input cells on clk,
 en and rst_n, and it was not run again after them. At the three locked
-corners these added 1.8 uA to iq at tt_3v3_27 and up to one clock cycle
-to the wake (2.74 us at ss_3v0_m40 in the sign-off run), raised ipd at
-ff_3v6_85 from 0.0041 to 0.0045 uA, and moved the other rows by no more
-than their last printed digit. The detector's own figures at twelve
+corners these added 1.8 uA to iq at tt_3v3_27 and raised ipd at
+ff_3v6_85 from 0.0041 to 0.0045 uA. The wake grew by 48 to 98 ns (2.280,
+2.737 and 2.053 us in the sign-off run), from the detector's start and
+from the bench's en edge, which now falls at the synchroniser's slowest
+phase (failure note 15). The other rows of the locked corners moved by no
+more than their last printed digit. The detector's own figures at twelve
 corners are in section 1.4 of the design review.
 
 ================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
