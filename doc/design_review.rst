@@ -194,8 +194,9 @@ are the thirteen of ``make corners`` (section 3).
    * - L6
      - iq was 111.9 uA of 120 uA at tt_3v3_27.
      - small margin
-     - The load-edge boost keeps its cost to 3.7 uA.
-     - iq row: 115.6 uA.
+     - The load-edge boost keeps its cost to 3.7 uA, and the vdd-good
+       detector draws 1.8 uA.
+     - iq row: 117.5 uA.
    * - L7
      - vdd collapses and returns in 1 us with the regulator enabled, the
        soft start is not reset, and vout peaks near 2.5 V.
