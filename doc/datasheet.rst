@@ -127,6 +127,11 @@ layout, which every bench that holds the amplifier simulates.
 
 .. include:: characteristics.rst
 
+The quiescent current is held at the typical corner without mismatch, as
+the specification sets it. It spreads with mismatch: in a 15-sample run at
+tt_3v3_27 in the review of the additions, before the vdd-good detector,
+one sample drew 120.9 uA, and the detector adds 1.8 uA to every sample.
+
 The supply and load sweeps of ``make sweeps`` (doc/sweeps, transistors,
 core extracted) give the line and load regulation in the next table, over
 3.0 to 3.6 V and 0 to 5 mA at the three corners.
