@@ -8,6 +8,7 @@ to $SIGNOFF_DIR."""
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -25,6 +26,9 @@ SEQUENCER  = ROOT / "rtl" / "wake_seq.sv"
 MODEL      = ROOT / "model" / "ldo_model.sv"
 DRIVER     = BENCHES / "wake_tb.sv"
 
+SEQUENCER_IMAGE = ROOT / "build" / "wake_seq.vvp"
+WAKE_SECONDS    = 900
+
 LOAD_STEP_A   = 5e-3
 WAKE_LOAD_A   = 1e-3
 LOW_PHASE_DEG = 10.0
@@ -41,6 +45,10 @@ PARAMETERS = ("vdd_v", "vref_v", "divider_ratio", "offset_v", "load_reg_ohm", "l
 
 
 class ModelError(Exception):
+    pass
+
+
+class SimulationHung(ModelError):
     pass
 
 
@@ -231,10 +239,13 @@ def wake_deck(header, netlist, substitutions):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def run(command, log, folder):
+def run(command, log, folder, seconds=None):
     with open(log, "w") as handle:
         try:
-            status = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+            status = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    timeout=seconds).returncode
+        except subprocess.TimeoutExpired:
+            raise SimulationHung(f"{' '.join(map(str, command))} ran past {seconds} s, see {log}")
         except OSError as error:
             raise ModelError(f"{command[0]}: {error}")
     text = Path(log).read_text()
@@ -243,11 +254,11 @@ def run(command, log, folder):
     return text
 
 
-def ngspice(deck_text, name, folder):
+def ngspice(deck_text, name, folder, seconds=None):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    text = run(["ngspice", "-b", str(deck)], log, folder)
+    text = run(["ngspice", "-b", str(deck)], log, folder, seconds)
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
     if errors:
         raise ModelError(f"{log}: {errors[0].strip()}")
@@ -310,7 +321,19 @@ def bench():
     model = wake_figures(folder / "model_wake.txt")
 
     # transistor wake
-    ngspice(wake_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], substitutions), "wake", folder)
+    # The sequencer image is copied into the run folder, as signoff does for
+    # its own decks. A d_cosim run under Icarus once stopped in a deadlock
+    # between ngspice and the Icarus thread, with no CPU time used, so a run
+    # that outlives WAKE_SECONDS is killed and run once more. A second hang
+    # fails the bench.
+    shutil.copyfile(SEQUENCER_IMAGE, folder / "wake_seq.vvp")
+    deck = wake_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], substitutions)
+    deck = deck.replace(str(SEQUENCER_IMAGE), str(folder / "wake_seq.vvp"))
+    try:
+        ngspice(deck, "wake", folder, WAKE_SECONDS)
+    except SimulationHung as error:
+        print(f"model: {error}; run once more", file=sys.stderr)
+        ngspice(deck, "wake", folder, WAKE_SECONDS)
     spice = wake_figures(folder / settle.FILE_NAME)
 
     return {

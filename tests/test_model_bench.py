@@ -262,3 +262,13 @@ def test_unsettled_wake_names_its_file(tmp_path):
     with pytest.raises(ModelError, match="model_wake.txt: vout ends outside the band"):
         model_bench.wake_figures(tmp_path / "model_wake.txt")
 
+
+
+def test_hung_run_is_stopped_and_named(tmp_path):
+    with pytest.raises(model_bench.SimulationHung):
+        model_bench.run([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path / "hung.log", tmp_path, 1)
+
+
+def test_run_within_its_time_returns_its_output(tmp_path):
+    text = model_bench.run([sys.executable, "-c", "print('done = 1')"], tmp_path / "quick.log", tmp_path, 30)
+    assert "done = 1" in text
