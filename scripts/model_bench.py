@@ -27,7 +27,8 @@ MODEL      = ROOT / "model" / "ldo_model.sv"
 DRIVER     = BENCHES / "wake_tb.sv"
 
 SEQUENCER_IMAGE = ROOT / "build" / "wake_seq.vvp"
-WAKE_SECONDS    = 900
+LOCAL_IMAGE     = "wake_seq.vvp"
+WAKE_SECONDS    = 1200
 
 LOAD_STEP_A   = 5e-3
 WAKE_LOAD_A   = 1e-3
@@ -259,7 +260,8 @@ def ngspice(deck_text, name, folder, seconds=None):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     text = run(["ngspice", "-b", str(deck)], log, folder, seconds)
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    errors = [line for line in text.splitlines()
+              if line.lstrip().lower().startswith("error") or "unable to open" in line.lower()]
     if errors:
         raise ModelError(f"{log}: {errors[0].strip()}")
     return text
@@ -321,19 +323,16 @@ def bench():
     model = wake_figures(folder / "model_wake.txt")
 
     # transistor wake
-    # The sequencer image is copied into the run folder, as signoff does for
-    # its own decks. A d_cosim run under Icarus once stopped in a deadlock
-    # between ngspice and the Icarus thread, with no CPU time used, so a run
-    # that outlives WAKE_SECONDS is killed and run once more. A second hang
-    # fails the bench.
-    shutil.copyfile(SEQUENCER_IMAGE, folder / "wake_seq.vvp")
+    # ngspice lowercases the strings of a .model line, so the sequencer image
+    # is copied into the run folder and named there by a lowercase relative
+    # path, as signoff does for its own decks. With a path holding capitals
+    # the image is not found, and the run stops or hangs.
+    shutil.copyfile(SEQUENCER_IMAGE, folder / LOCAL_IMAGE)
     deck = wake_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], substitutions)
-    deck = deck.replace(str(SEQUENCER_IMAGE), str(folder / "wake_seq.vvp"))
-    try:
-        ngspice(deck, "wake", folder, WAKE_SECONDS)
-    except SimulationHung as error:
-        print(f"model: {error}; run once more", file=sys.stderr)
-        ngspice(deck, "wake", folder, WAKE_SECONDS)
+    if str(SEQUENCER_IMAGE) not in deck:
+        raise ModelError(f"{WAKE_DECK.name}: the sequencer image {SEQUENCER_IMAGE} is not named")
+    deck = deck.replace(str(SEQUENCER_IMAGE), LOCAL_IMAGE)
+    ngspice(deck, "wake", folder, WAKE_SECONDS)
     spice = wake_figures(folder / settle.FILE_NAME)
 
     return {
