@@ -225,13 +225,14 @@ names a corner outside the locked three.
     a closed-loop release with the boost biased, and the detector is in
     the model, which leaves 1.7% at that corner.
 
-19. **d_cosim deadlock in the model bench.** In one clean-clone CI run the
-    model bench's transistor wake at tt_3v3_27 stopped after its operating
-    point, with ngspice and the Icarus thread both waiting on a futex and
-    no CPU time used for 25 minutes. The same deck had run at every corner
-    before and ran again afterwards, so it is an intermittent fault of the
-    co-simulation, not of the circuit. The bench now copies the sequencer
-    image into its run folder, as signoff does for its own decks, and a
-    wake that outlives 15 minutes is killed and run once more. A second
-    hang fails the bench. signoff's own wake, ipd and vdd_dip decks are
-    bounded by its 30 minute limit and have not hung here.
+19. **Sequencer image lost in a clean clone.** In the first clean-clone
+    CI run the model bench's transistor wake found no sequencer at any
+    corner. At tt_3v3_27 ngspice then hung after its operating point, with
+    no CPU time used, and at the other corners no enable ever rose.
+    ngspice lowercases the strings of a .model line. The clone's folder
+    name held capitals, so the absolute path to build/wake_seq.vvp named a
+    file that does not exist. The working checkout's path is all lowercase
+    and hid this. The bench now copies the image into its run folder and
+    names it by a lowercase relative path, as signoff does for its own
+    decks. It also fails a wake that outlives 20 minutes, and an ngspice
+    log that reports a file it cannot open.
