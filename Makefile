@@ -60,7 +60,9 @@ gmid:
 # Drawn amplifier core
 # ---------------------------------------------------------------------------
 
-layout:
+layout: build/gds/ea_core.gds
+
+build/gds/ea_core.gds: layout/ea_core.py
 	mkdir -p build/gds doc/img
 	$(KLAYOUT) -r layout/ea_core.py
 
@@ -80,7 +82,7 @@ extract: layout
 # Whole regulator at one corner
 # ---------------------------------------------------------------------------
 
-sim: rtl
+sim: rtl layout
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || \
 	  { echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
 	signoff sim $(CONFIG) wake --corner $(CORNER) --out build/sim
@@ -97,7 +99,7 @@ REVIEW_BENCHES  := dc_out ipd wake loop psrr ea_ol ref_start powerup load_step
 REVIEW_CORNERS  := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(LIMITS) $(REVIEW) | grep -E '^(tt|ss|ff|sf|fs)_' | paste -sd, -)
 
 # The table is written even when a row misses, and the target then fails.
-corners: rtl
+corners: rtl layout
 	signoff sim $(REVIEW) $(REVIEW_BENCHES) --corner $(REVIEW_CORNERS) --samples 0 -j 4 --out build/corners; \
 	status=$$?; \
 	$(PYTHON) scripts/corner_table.py build/corners/spec/values.csv $(REVIEW) --corners $(REVIEW_CORNERS) \
@@ -112,7 +114,7 @@ MODEL_CORNERS := tt_3v3_27 ss_3v0_m40 ff_3v6_85 ss_3v0_85
 MODEL_CASES   := tests/cases/model
 
 # crossings.toml holds every corner, ss_3v0_85 included
-model-check: rtl
+model-check: rtl layout
 	mkdir -p build/model
 	signoff sim $(REVIEW) model --corner $(CORNER) --out build/model/$(CORNER) -j 1 > build/model/$(CORNER).log 2>&1 || \
 	  { cat build/model/$(CORNER).log; exit 1; }
@@ -120,7 +122,7 @@ model-check: rtl
 	@grep -q '^row model_wake, met' build/model/$(CORNER).log || { grep '^row model_wake' build/model/$(CORNER).log; exit 1; }
 
 # the committed parameter files that the logic bench reads
-model-params: rtl
+model-params: rtl layout
 	signoff sim $(REVIEW) model --corner $(shell echo $(MODEL_CORNERS) | tr ' ' ,) --out build/model-params -j 4
 	mkdir -p $(MODEL_CASES)
 	for corner in $(MODEL_CORNERS); do \
@@ -135,7 +137,7 @@ test: rtl
 	yosys -q -p 'read_slang rtl/wake_seq.sv; synth -top wake_seq; select -assert-none t:$$dlatch t:$$_DLATCH_*'
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------------------
@@ -146,7 +148,7 @@ signoff: rtl
 SWEEPS         := review/sweeps.toml
 SWEEP_CORNERS  := $(shell echo $(CORNERS) | tr ' ' ,)
 
-sweeps: rtl
+sweeps: rtl layout
 	rm -rf build/sweeps
 	signoff sim $(SWEEPS) line_sweep --corner $(SWEEP_CORNERS) --at iload=0.0,0.001,0.005 -j 4 --out build/sweeps/line; \
 	signoff sim $(SWEEPS) load_sweep --corner $(SWEEP_CORNERS) -j 4 --out build/sweeps/load; \
@@ -158,6 +160,6 @@ datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py build/signoff/regulator/spec/values.csv > doc/characteristics.rst
 
 # Curves of the datasheet from the benches at the three corners
-datasheet-plots: rtl
+datasheet-plots: rtl layout
 	signoff sim $(CONFIG) loop psrr load_step noise --corner $(SWEEP_CORNERS) --samples 0 -j 4 --out build/datasheet
 	$(PYTHON) scripts/datasheet_plots.py build/datasheet --corners $(SWEEP_CORNERS) --out doc/img

@@ -19,7 +19,7 @@ iload  vout 0 {iload}
 cload  vout 0 10p
 
 .control
-save vdd vout fb vref xldo.gate xldo.comp xldo.xea.xamp_mid_r xldo.xpass.na xldo.xpass.nb
+save vdd vout fb vref xldo.gate xldo.comp xldo.xea.xamp_mid_r xldo.xpass.down_in xldo.xpass.up_in
 tran 5n 4u
 meas tran vout_v avg v(vout) from=3u to=4u
 let input_error = v(fb) - v(vref)
@@ -32,8 +32,8 @@ meas tran gate_headroom_v avg gate_vsg from=3u to=4u
 * load-edge boost at rest
 * Both mirror inputs must sit well below threshold, so that neither output
 * mirror conducts.
-meas tran boost_down_v avg v(xldo.xpass.na) from=3u to=4u
-meas tran boost_up_v avg v(xldo.xpass.nb) from=3u to=4u
+meas tran boost_down_v avg v(xldo.xpass.down_in) from=3u to=4u
+meas tran boost_up_v avg v(xldo.xpass.up_in) from=3u to=4u
 
 * gate against the amplifier's swing
 * Top: Vsd of the pMOS output cascode. Bottom: Vds of the nMOS cascode and

@@ -26,9 +26,12 @@ creg5  vreg5 0 10p
 * amplifiers under test, each with its own reference
 xref0  vdd 0 vdd 0 iref0 vdd ref_beta
 xref5  vdd 0 vdd 0 iref5 vdd ref_beta
-xea0   vdd 0 iref0 vdd 0 vref inn0 out0 comp0 ea_core
+xea0   vdd_ea0 0 iref0 vdd 0 vref inn0 out0 comp0 ea_core
 xea5   vdd 0 iref5 vdd 0 vref inn5 out5 comp5 ea_core
 cout0  out0 0 5p
+
+* supply of the 0 mA amplifier, its bias input included
+vsupply0 vdd vdd_ea0 0
 cout5  out5 0 5p
 
 * servo: v(servo) = vref + target - out
@@ -52,7 +55,8 @@ print gate0 gate5
 op
 let out_dc0 = v(out0)
 let out_dc5 = v(out5)
-print out_dc0 out_dc5
+let supply_ua = i(vsupply0) * 1e6
+print out_dc0 out_dc5 supply_ua
 
 ac dec 20 1 1g
 meas ac gain0_db find vdb(out0) at=10
@@ -62,6 +66,20 @@ meas ac ugbw5_hz when vdb(out5)=0 cross=1
 let gain_db = min(gain0_db, gain5_db)
 let ugbw_mhz = min(ugbw0_hz, ugbw5_hz) / 1e6
 print gain_db ugbw_mhz
+
+* phase margin into 5 pF
+* The servo moves the phase below about 100 Hz, so the reference is taken at
+* 100 kHz, where the dominant pole has already turned the phase by 90 deg.
+let phase0 = cph(v(out0)) * 180 / pi
+let phase5 = cph(v(out5)) * 180 / pi
+meas ac phase0_ref find phase0 at=1e5
+meas ac phase5_ref find phase5 at=1e5
+meas ac phase0_ugbw find phase0 at=ugbw0_hz
+meas ac phase5_ugbw find phase5 at=ugbw5_hz
+let pm0_deg = 90 + phase0_ugbw - phase0_ref
+let pm5_deg = 90 + phase5_ugbw - phase5_ref
+let pm_deg = min(pm0_deg, pm5_deg)
+print pm0_deg pm5_deg pm_deg
 .endc
 
 .end

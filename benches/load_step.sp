@@ -36,6 +36,8 @@ istep  vout 0 pwl(0 5m  3u 5m  3.1u 0  7u 0  7.1u 5m
 * ---------------------------------------------------------------------------
 * Run and figures
 * ---------------------------------------------------------------------------
+* release_low_v and rise_high_v look for ringing: the lowest vout in the
+* 300 ns after the release starts and the highest after the rise starts.
 * The 0.5 ns step limit resolves the 10 ns edges. The recovery time runs from
 * the start of the 100 ns release to the last crossing of the 1% band around
 * the output reached 3.5 to 4 us later.
@@ -46,6 +48,8 @@ tran 0.5n 17u 0 0.5n
 
 meas tran release_peak_v      max v(vout) from=3u  to=7u
 meas tran rise_dip_v          min v(vout) from=7u  to=10u
+meas tran release_low_v       min v(vout) from=3u  to=3.3u
+meas tran rise_high_v         max v(vout) from=7u  to=7.3u
 meas tran release_peak_10ns_v max v(vout) from=10u to=14u
 meas tran rise_dip_10ns_v     min v(vout) from=14u to=17u
 

@@ -34,6 +34,18 @@ print noise_10k_nv
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt onoise_spectrum
+
+* resistors off the output path
+* The boost's fb_copy bias and the detector's divider carry no signal to
+* vout, so their thermal noise is read at their own nodes, at 10 kHz.
+noise v(xldo.xpass.fb_copy, fb) vvdd lin 2 10k 11k
+setplot noise3
+let fb_copy_10k_nv = onoise_spectrum[0] * 1e9
+print fb_copy_10k_nv
+noise v(xldo.xgood.tap) vvdd lin 2 10k 11k
+setplot noise5
+let tap_10k_nv = onoise_spectrum[0] * 1e9
+print tap_10k_nv
 .endc
 
 .end

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* pass_stage.sp   pass device, divider and loop capacitors
+* pass_stage.sp   pass device, divider, loop capacitors, load-edge boost
 * ---------------------------------------------------------------------------
 * Cc runs from vout into the amplifier's folding node (comp), not to the
 * gate, so the gate carries no capacitor to vout and follows vdd.
@@ -7,17 +7,17 @@
 .subckt pass_stage vdd vss gate comp fb vout pass_en pass_en_b vref_ss ibst
 
 * pass device
-xpass   vout    gate     vdd  vdd  sg13_hv_pmos w=100u l=0.5u ng=10 $ 5 mA at Vsg 2.1 V ss, 3.0 V, 85 C; 22 uA at Vsg 0.52 V ff-hot
+xpass   vout    gate     vdd  vdd  sg13_hv_pmos w=100u l=0.5u ng=10 $ 5 mA at Vsg 2.1 V ss, 3.0 V, 85 C; 15 uA at Vsg 0.5 V ff-hot
 
 * release switches
 xpull   gate    pass_en  vdd  vdd  sg13_hv_pmos w=4u l=0.5u ng=1    $ holds the gate against the amplifier's 30 uA
 xdis    vout    pass_en_b vss vss  sg13_hv_nmos w=2u l=0.5u ng=1    $ empties 60 pF within a few us
 
-* divider, 60 kOhm, fb = vout / 2
-xrt1    vout    rt       vss       rppd w=1u l=57u                  $ 1 um wide for 0.35% 3-sigma ratio
-xrt2    rt      fb       vss       rppd w=1u l=57u
-xrb1    fb      rb       vss       rppd w=1u l=57u
-xrb2    rb      vss      vss       rppd w=1u l=57u
+* divider, 80 kOhm, fb = vout / 2
+xrt1    vout    rt       vss       rppd w=1u l=76u                  $ 1 um wide for 0.35% 3-sigma ratio
+xrt2    rt      fb       vss       rppd w=1u l=76u                  $ 15 uA: the no-load pole pair keeps 60 deg at ff-hot
+xrb1    fb      rb       vss       rppd w=1u l=76u
+xrb2    rb      vss      vss       rppd w=1u l=76u
 
 * gate damping, 8.4 kOhm + 1.25 pF to vdd
 xrd     gate    damp     vss       rppd w=1u l=32u                  $ 8.4 kOhm, resistive near the 20-40 MHz pole pair of the Cc loop
@@ -30,59 +30,63 @@ xco2    vout    vss      cap_cmim w=91u l=91u
 xco3    vout    vss      cap_cmim w=91u l=91u
 xco4    vout    vss      cap_cmim w=91u l=91u
 
-* load-edge boost
-* The amplifier's mirror moves the gate at about 9 mV/ns, and a 5 mA edge in 100 ns
-* needs about 0.9 V of gate swing. A small second pair compares fbx, a copy
-* of fb that vout drives through xcfx, with vref_ss and, once it is more
-* than a few mV off, mirrors the excess of one side into the gate. Each side
-* feeds a sink of 9/16 of the tail, so that at rest both output mirrors
-* carry no current and the loop's DC error and gain are untouched. The dead
-* zone is only 1/8 of the side current wide, so the tail, its copy and the
-* sinks are 8 um long: at L = 2 um the mismatch of these mirrors alone
-* closed it, and the loop limit-cycled at no load. fbx leads fb on the soft
-* start's ramp, so the pull-up resists the ramp and costs about 0.25 us of
-* wake at slow MOS, -40 C.
-xbr     ibst    ibst     vdd  vdd  sg13_hv_pmos w=4u l=8u ng=1      $ 1 uA from ref_beta, L=8u for matching
-xben    ten     pass_en_b vdd vdd  sg13_hv_pmos w=2u l=0.4u ng=1    $ switch only, the boost is off with the pass device
-xbt     tail    ibst     ten  vdd  sg13_hv_pmos w=8u l=8u ng=2      $ 2 uA tail, two units of xbr
-xbn     nr      ibst     ten  vdd  sg13_hv_pmos w=4u l=8u ng=1      $ 1 uA into xnr
-xnr     nr      nr       vss  vss  sg13_hv_nmos w=8u l=8u ng=8      $ eight 1 um units, long for ratio at low Vds and under mismatch
-xm1     na      fbx      tail vdd  sg13_hv_pmos w=8u l=2u ng=1      $ weak inversion at 1 uA, 16 um2 for a small offset
-xm2     nb      vref_ss  tail vdd  sg13_hv_pmos w=8u l=2u ng=1      $ matches xm1
-xsa     na      nr       vss  vss  sg13_hv_nmos w=9u l=8u ng=9      $ nine units, holds na low until xm1 carries 1.125 uA
-xsb     nb      nr       vss  vss  sg13_hv_nmos w=9u l=8u ng=9      $ matches xsa
-xrfx    fbx     fb       vss       rhigh w=0.5u l=77u               $ about 230 kOhm, keeps fbx at fb at DC
-xcfx    vout    fbx      cap_cmim w=18.3u l=18.3u                  $ 0.5 pF, passes vout steps faster than about 120 ns
+* ---------------------------------------------------------------------------
+* Load-edge boost
+* ---------------------------------------------------------------------------
+* A small pair compares fb_copy, which vout drives through xcopy_cap and
+* which follows fb at DC, with vref_ss. Each side feeds a sink of 9/16 of
+* the tail, so at rest neither output mirror conducts and the loop's DC
+* error is untouched. Past the dead zone the side's excess current is
+* mirrored into the gate, 13.5 times down and 12.5 times up.
+*
+* The gain is half of the first cut's. The first 30 ns of a 100 ns edge
+* are held by the amplifier alone, before the mirror inputs climb out of
+* the dead zone, so a stronger boost does not lower the first peak. Once
+* engaged it overshoots the gate, because each mirror input integrates the
+* pair's excess current while its diode carries well under 1 uA. At slow
+* MOS, -40 C the 27:1 gain rang at about 30 MHz between 1.18 and 1.29 V.
+
+xbias_in     ibst      ibst      vdd          vdd  sg13_hv_pmos w=4u l=8u ng=1     $ 1 uA from ref_beta, L=8u for matching
+xenable      supply    pass_en_b vdd          vdd  sg13_hv_pmos w=2u l=0.4u ng=1   $ switch only, the boost is off with the pass device
+xtail        tail      ibst      supply       vdd  sg13_hv_pmos w=8u l=8u ng=2     $ 2 uA tail, two units of xbias_in
+xsink_bias   sink_ref  ibst      supply       vdd  sg13_hv_pmos w=4u l=8u ng=1     $ 1 uA into xsink_ref
+xsink_ref    sink_ref  sink_ref  vss          vss  sg13_hv_nmos w=8u l=8u ng=8     $ eight 1 um units, long for ratio at low Vds and under mismatch
+xpair_copy   down_in   fb_copy   tail         vdd  sg13_hv_pmos w=8u l=2u ng=1     $ weak inversion at 1 uA, 16 um2 for a small offset
+xpair_ref    up_in     vref_ss   tail         vdd  sg13_hv_pmos w=8u l=2u ng=1     $ matches xpair_copy
+xsink_down   down_in   sink_ref  vss          vss  sg13_hv_nmos w=9u l=8u ng=9     $ nine units, hold down_in low until the side carries 1.125 uA
+xsink_up     up_in     sink_ref  vss          vss  sg13_hv_nmos w=9u l=8u ng=9     $ matches xsink_down
+xcopy_bias   fb_copy   fb        vss               rppd w=0.5u l=442u              $ 230 kOhm, keeps fb_copy at fb at DC
+xcopy_cap    vout      fb_copy   cap_cmim w=18.3u l=18.3u                          $ 0.5 pF, passes vout steps faster than about 120 ns
 
 * load rise: pull the gate down
-xna     na      na       vss  vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ smallest diode keeps na fast
-xnbig   gate    na       vss  vss  sg13_hv_nmos w=8u l=0.45u ng=1   $ 27 times xna
+xdown_diode  down_in   down_in   vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ smallest diode keeps down_in fast
+xdown_out    gate      down_in   vss          vss  sg13_hv_nmos w=4u l=0.45u ng=1   $ 13.5 times xdown_diode
 
 * load release: pull the gate up
-xnb     nb      nb       vss  vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ as xna
-xnb2    nd      nb       vss  vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 $ 5 times xnb
-xpd     nd      nd       vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1  $ smallest diode keeps nd fast
-xpbig   gate    nd       vdd  vdd  sg13_hv_pmos w=2.5u l=0.4u ng=1  $ 5 times xpd, 25 times in all
+xup_diode    up_in     up_in     vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ as xdown_diode
+xup_copy     up_mirror up_in     vss          vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 $ 5 times xup_diode
+xup_mirror   up_mirror up_mirror vdd          vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1  $ smallest diode keeps up_mirror fast
+xup_out      gate      up_mirror vdd          vdd  sg13_hv_pmos w=1.25u l=0.4u ng=1 $ 2.5 times xup_mirror, 12.5 times in all
 
 * boost holds while pass_en is low
-* ten and ibst are held too, because with the 8 um mirrors off they are
+* supply and ibst are held too, because with the 8 um mirrors off they are
 * set by leakage alone and the power-down operating point does not converge.
-xha     na      pass_en_b vss vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
-xhb     nb      pass_en_b vss vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
-xhd     nd      pass_en   vdd vdd  sg13_hv_pmos w=0.3u l=0.4u ng=1  $ switch only
-xhten   ten     pass_en_b vss vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
-xhib    ibst    pass_en   vdd vdd  sg13_hv_pmos w=0.3u l=0.4u ng=1  $ takes ref_beta's 1 uA until release
+xhold_down   down_in   pass_en_b vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
+xhold_up     up_in     pass_en_b vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
+xhold_mirror up_mirror pass_en   vdd          vdd  sg13_hv_pmos w=0.3u l=0.4u ng=1  $ switch only
+xhold_supply supply    pass_en_b vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
+xhold_bias   ibst      pass_en   vdd          vdd  sg13_hv_pmos w=0.3u l=0.4u ng=1  $ takes ref_beta's 1 uA until release
 
 * wire loads
-xw1 gate vss cparasitic c=15f
-xw2 comp vss cparasitic c=20f
-xw3 fb   vss cparasitic c=5f
-xw4 rt   vss cparasitic c=3f
-xw5 rb   vss cparasitic c=3f
-xw6 damp vss cparasitic c=3f
-xw7 na   vss cparasitic c=3f
-xw8 nb   vss cparasitic c=2f
-xw9 nd   vss cparasitic c=2f
-xw10 fbx vss cparasitic c=3f
+xw1  gate      vss cparasitic c=15f
+xw2  comp      vss cparasitic c=20f
+xw3  fb        vss cparasitic c=5f
+xw4  rt        vss cparasitic c=3f
+xw5  rb        vss cparasitic c=3f
+xw6  damp      vss cparasitic c=3f
+xw7  down_in   vss cparasitic c=3f
+xw8  up_in     vss cparasitic c=2f
+xw9  up_mirror vss cparasitic c=2f
+xw10 fb_copy   vss cparasitic c=3f
 
 .ends pass_stage

@@ -5,15 +5,15 @@
 .subckt ref_beta vdd vss bias_en bias_en_b iref ibst
 
 * beta multiplier, K = 4
-xdiode_n   vbn   vbn        vss   vss  sg13_hv_nmos w=25u  l=4u   ng=5   $ gm/Id 9 at 10 uA, L as the output copy
-xbeta_n    vbp   vbn        vres  vss  sg13_hv_nmos w=100u l=4u   ng=20  $ four units of xdiode_n
-xres       vres  vss        vss   rppd w=1u l=37u b=0                    $ 9.6 kOhm sets 10 uA at tt
-xmirror_p  vbn   vbp        vdd   vdd  sg13_hv_pmos w=32u  l=2u   ng=4   $ gm/Id 9, 64 um2 keeps the mirror under 0.5% sigma
-xdiode_p   vbp   vbp        vdd   vdd  sg13_hv_pmos w=32u  l=2u   ng=4   $ matches xmirror_p
+xdiode_n   vbn   vbn        vss   vss  sg13_hv_nmos w=16u  l=5u   ng=5   $ gm/Id 9 at 5 uA, L=5u trades matching against start-up
+xbeta_n    vbp   vbn        vres  vss  sg13_hv_nmos w=64u  l=5u   ng=20  $ four units of xdiode_n
+xres       vres  vss        vss   rppd w=1u l=73.5u b=0                  $ 19.1 kOhm sets 5 uA a branch at tt
+xmirror_p  vbn   vbp        vdd   vdd  sg13_hv_pmos w=40u  l=5u   ng=5   $ gm/Id 9, 200 um2 holds its share of iref sigma near 1%
+xdiode_p   vbp   vbp        vdd   vdd  sg13_hv_pmos w=40u  l=5u   ng=5   $ matches xmirror_p
 
 * output sinks
-xout       iref  vbn        vss   vss  sg13_hv_nmos w=25u  l=4u   ng=5   $ copy of xdiode_n, L=4u for 1.8 %/V
-xout2      ibst  vbn        vss   vss  sg13_hv_nmos w=2.5u l=4u   ng=1   $ 1 uA for the pass stage's load-edge boost
+xout       iref  vbn        vss   vss  sg13_hv_nmos w=32u  l=5u   ng=10  $ two units of xdiode_n, 1.5 %/V
+xout2      ibst  vbn        vss   vss  sg13_hv_nmos w=3.2u l=5u   ng=1   $ one finger of xdiode_n, 1 uA for the load-edge boost
 
 * start-up
 * arm is pulled low in power-down and holds there until the loop's own
@@ -23,7 +23,7 @@ xout2      ibst  vbn        vss   vss  sg13_hv_nmos w=2.5u l=4u   ng=1   $ 1 uA 
 * and xkick would carry it up with vdd.
 xkick_en   kick  bias_en_b  vdd   vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1   $ switch only
 xkick      vbn   arm        kick  vdd  sg13_hv_pmos w=0.5u l=2u   ng=1   $ long, kick peaks near 20 uA
-xsense     arm   vbp        vdd   vdd  sg13_hv_pmos w=8u   l=2u   ng=1   $ quarter copy, lifts arm within 150 ns
+xsense     arm   vbp        vdd   vdd  sg13_hv_pmos w=8u   l=0.5u ng=1   $ short, ends the kick before vbn overshoots far
 xarm       arm   bias_en_b  vss   vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ switch only
 xhold      arm   vss        cap_cmim w=7u l=7u                           $ 74 fF, holds arm low against the junctions
 
@@ -32,8 +32,8 @@ xoff_p     vbp   bias_en    vdd   vdd  sg13_hv_pmos w=1u   l=0.4u ng=1   $ switc
 xoff_n     vbn   bias_en_b  vss   vss  sg13_hv_nmos w=1u   l=0.45u ng=1  $ switch only
 
 * wire loads
-xw_vbn     vbn   vss  cparasitic c=8f
-xw_vbp     vbp   vss  cparasitic c=8f
+xw_vbn     vbn   vss  cparasitic c=11f
+xw_vbp     vbp   vss  cparasitic c=11f
 xw_vres    vres  vss  cparasitic c=3f
 xw_arm     arm   vss  cparasitic c=2f
 xw_kick    kick  vss  cparasitic c=1f
