@@ -95,7 +95,7 @@ sim: rtl layout
 # ---------------------------------------------------------------------------
 
 REVIEW          := review/crossings.toml
-REVIEW_BENCHES  := dc_out ipd wake loop psrr ea_ol ref_start powerup load_step
+REVIEW_BENCHES  := dc_out ipd wake loop psrr ea_ol ref_start powerup load_step vdd_good boost_loop
 REVIEW_CORNERS  := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(LIMITS) $(REVIEW) | grep -E '^(tt|ss|ff|sf|fs)_' | paste -sd, -)
 
 # The table is written even when a row misses, and the target then fails.

@@ -1,10 +1,11 @@
 * ---------------------------------------------------------------------------
 * vdd_good.sp   vdd window detector, ok high while vdd is in range
 * ---------------------------------------------------------------------------
-* The divider current, taken through xdiode, is the only bias, so there is no
-* zero-current state to start from. ok is set only by the reference side of
-* the comparator pulling good up. Every node that a starved circuit leaves
-* alone therefore reads "not ok", at 1.6 V and during a ramp from 0 V alike.
+* The divider current, taken through xdiode, is the only bias, and xtail
+* mirrors a small part of it into the comparator, so there is no zero-current
+* state to start from. ok is set only by the reference side of the comparator
+* pulling good up. Every node that a starved circuit leaves alone therefore
+* reads "not ok", at 1.6 V and during a ramp from 0 V alike.
 
 .subckt vdd_good vdd vss vref en en_b ok
 
@@ -12,16 +13,16 @@
 * Switched supply and divider
 * ---------------------------------------------------------------------------
 
-xhead    vsw    en_b   vdd    vdd  sg13_hv_pmos w=4u    l=0.4u ng=1   $ under 5 mV drop at 2 uA
-xdiode   vtop   vtop   vsw    vsw  sg13_hv_pmos w=2.5u  l=1u   ng=5   $ five units, 0.8 uA at tt
+xhead    vsw    en_b   vdd    vdd  sg13_hv_pmos w=4u    l=0.4u ng=1   $ 3 mV drop at 3 uA
+xdiode   vtop   vtop   vsw    vsw  sg13_hv_pmos w=7u    l=1u   ng=14  $ 14 units, 2.2 uA at tt
 
 * Held at vss while disabled, because a floating switched supply left the
 * operating point of benches that start with vdd up to gmin stepping alone.
 xsw_off  vsw    en_b   vss    vss  sg13_hv_nmos w=0.5u  l=0.45u ng=1  $ switch only
 
-xr_top   vtop   tap    vss         rhigh w=0.5u l=660u b=0            $ 2.1 MOhm, rising threshold 2.7 V at tt
-xr_mid   tap    hys    vss         rhigh w=0.5u l=291u b=0            $ 0.94 MOhm
-xr_hys   hys    vss    vss         rhigh w=0.5u l=25u  b=0            $ 130 mV of hysteresis
+xr_top   vtop   tap    vss         rppd w=0.5u l=1518u b=0            $ 780 kOhm, rising threshold 2.68 V at tt
+xr_mid   tap    hys    vss         rppd w=0.5u l=669u  b=0            $ 344 kOhm
+xr_hys   hys    vss    vss         rppd w=0.5u l=57.5u b=0            $ 30 kOhm, 125 mV of hysteresis
 xhys     hys    good_n vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1  $ switch only, shorts xr_hys while ok is low
 
 * tap coupling
@@ -29,17 +30,25 @@ xhys     hys    good_n vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1  $ switch o
 * of the rising threshold, so enabling at a low vdd gives no ok pulse. When
 * vdd falls, xc_lead acts with xc_top and tap falls faster than the divider
 * ratio, which makes up for the comparator delay. The start time follows the
-* ratio of xc_top to the parasitic load of tap closely. At ss_3v0_m40, 8%
-* less xc_top takes it from 63 to 102 ns, and 8% more lets an enable 30 mV
-* under the rising threshold pulse ok. Check both after any change on tap.
-xc_top   vtop   tap    cap_cmim w=4.85u l=4.85u                       $ 35 fF
-xc_lead  vdd    tap    cap_cmim w=6.8u  l=6.8u                        $ 69 fF
+* ratio of xc_top to the parasitic load of tap closely, and about 100 fF of
+* that load is the resistors' own. At ss_3v0_m40, 8% less xc_top takes it
+* from 36 to 63 ns, and 15% more lets an enable 30 mV under the rising
+* threshold pulse ok. Check both after any change on tap.
+xc_top   vtop   tap    cap_cmim w=8.4u  l=8.4u                        $ 106 fF
+xc_lead  vdd    tap    cap_cmim w=11u   l=11u                         $ 182 fF
 
 * ---------------------------------------------------------------------------
 * Comparator
 * ---------------------------------------------------------------------------
 
-xtail    tail   vtop   vsw    vsw  sg13_hv_pmos w=2u    l=1u   ng=4   $ four units of xdiode, 0.65 uA
+xtail    tail   vtop   vsw    vsw  sg13_hv_pmos w=1.5u  l=1u   ng=3   $ three units of xdiode, 0.5 uA
+
+* At enable en_b falls by vdd and pulls vtop down through xc_kick, so xtail
+* starts the comparator with many times its bias. Without it the start at
+* ss_3v0_m40 takes 115 ns. The bottom plate goes to en_b, because with the
+* plates the other way round vdd_dip at tt_3v3_27 lost its operating point.
+xc_kick  vtop   en_b   cap_cmim w=8u    l=8u                          $ 96 fF
+
 xin_tap  ntap   tap    tail   tail sg13_hv_pmos w=8u    l=2u   ng=2   $ 16 um2 against offset, own well
 xin_ref  nref   vref   tail   tail sg13_hv_pmos w=8u    l=2u   ng=2   $ as xin_tap
 xd_tap   ntap   ntap   vss    vss  sg13_hv_nmos w=1u    l=4u   ng=2   $ two units, long against mismatch
@@ -57,7 +66,7 @@ xpd_off  pd     en     vdd    vdd  sg13_hv_pmos w=0.5u  l=0.4u ng=1   $ switch o
 * Output
 * ---------------------------------------------------------------------------
 
-xnand_pa good_n good   vdd    vdd  sg13_hv_pmos w=0.5u  l=0.4u ng=1   $ small, good swings on 0.65 uA
+xnand_pa good_n good   vdd    vdd  sg13_hv_pmos w=0.5u  l=0.4u ng=1   $ small, good swings on 0.5 uA
 xnand_pb good_n en     vdd    vdd  sg13_hv_pmos w=0.5u  l=0.4u ng=1
 xnand_na good_n good   nand_m vss  sg13_hv_nmos w=1u    l=0.45u ng=1  $ trips near 1.2 V, so good need not rise far at enable
 xnand_nb nand_m en     vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1  $ as xnand_na

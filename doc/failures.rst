@@ -236,3 +236,102 @@ names a corner outside the locked three.
     names it by a lowercase relative path, as signoff does for its own
     decks. It also fails a wake that outlives 20 minutes, and an ngspice
     log that reports a file it cannot open.
+
+20. **Ringing and spread of the load-edge boost.** In the load_step bench
+    at ss_3v0_m40 the first boost, 27:1 down and 25:1 up, swung vout
+    between 1.29 and 1.18 V at about 30 MHz after a 100 ns release, and
+    its peak spread to 1.328 V over 20 mismatch samples. Read node by
+    node, the first 30 ns of an edge are held by the amplifier alone,
+    because each mirror input must climb about 0.5 V out of the dead zone
+    on under 1 uA before its output conducts. The boost then drives the
+    gate at full current and keeps it there for 10 to 15 ns after vout has
+    turned, because a diode node at a fraction of a uA discharges slowly.
+    The gate overshoots and vout falls back past its target. The variants
+    below were run by hand at two corners in copies of the bench deck,
+    with the extracted core and the first reference, and were not kept.
+    Each figure is the nominal peak on release, with the dip on rise at
+    ss_wcs_3v0_85.
+
+    .. list-table::
+       :header-rows: 1
+       :widths: 46 18 18 18
+
+       * - Variant
+         - Peak, ss_3v0_m40
+         - Peak, ss_wcs_3v0_85
+         - Dip, ss_wcs_3v0_85
+       * - first boost, 27:1 and 25:1
+         - 1.292 V, rings to 1.182 V
+         - 1.318 V
+         - 1.085 V
+       * - two thirds of that gain
+         - 1.277 V
+         - 1.320 V
+         - 1.083 V
+       * - half the gain
+         - 1.276 V
+         - 1.326 V
+         - 1.080 V
+       * - a third of the gain
+         - 1.285 V
+         - 1.342 V
+         - 1.075 V
+       * - half the gain, 0.06 uA standing into each mirror input
+         - 1.276 V
+         - 1.316 V
+         - 1.086 V
+       * - half the gain, mirror inputs parked near threshold by followers
+         - not run
+         - 1.324 V, vout 6 mV low at rest
+         - 1.080 V
+       * - half the gain, 3 uA tail
+         - 1.277 V
+         - 1.319 V
+         - 1.084 V
+       * - mirrors at twice the length, gain kept by width
+         - 1.294 V
+         - 1.332 V
+         - 1.083 V
+       * - fb_copy bias at 60 kOhm
+         - 1.286 V
+         - not run
+         - not run
+       * - 30 to 120 fF from vout to the pull-up input
+         - 1.300 to 1.338 V
+         - not run
+         - not run
+       * - gate damping 10.4 kOhm and 1.0 pF, 3 uA tail
+         - 1.270 V
+         - 1.299 V
+         - 1.100 V
+
+    Half the gain removed the ring after the edge at every locked corner
+    and kept the peak, so it was kept. A standing current small enough to
+    leave vout in place does not reach the mirror inputs, which sit below
+    the sinks' excess, and parking the inputs near threshold moved vout by
+    6 mV. Longer mirrors for matching slowed the inputs further. The
+    smaller damping capacitor was the one large gain, but it took loop_gm
+    at 5 mA to 9.6 to 9.8 dB at the locked corners (8.3 dB at ff_3v6_m40),
+    under the row's 10 dB, and 1.1 pF at 8.4 kOhm still left 9.4 dB at
+    ff_3v6_m40. The boost_loop bench now holds both mirrors conducting and
+    measures the output impedance: with the boost off it peaks 4.9 dB over
+    the 60 pF alone at ss_3v0_m40, and with the boost active at 7.8 dB at a
+    ninth of the first gain, 11.7 dB at a third and 14.5 dB at half. The
+    boost's small-signal loop is therefore lightly damped at any gain that
+    still helps an edge. The row boost_peaking stays open in the list of
+    pending rows, with the figures of the sign-off run in section 1.5 of
+    the design review.
+
+21. **Slow start of the vdd-good detector on rppd.** The detector's
+    divider was moved from rhigh to rppd at about 1.15 MOhm (3 uA), with
+    the comparator's tail mirrored from the divider's diode. The
+    resistors then add about 100 fF to tap and vtop, and in a copy of the
+    vdd_good bench at ss_3v0_m40 the start from en took 115 ns against
+    the row's 100 ns, because the tail at 0.5 uA charges the comparator
+    slowly. A capacitor from vtop to en_b (xc_kick, 96 fF) now pulls vtop
+    down as en_b falls, so the tail starts with many times its bias. With
+    its plates the other way round, vdd_dip at tt_3v3_27 lost its
+    operating point, and the bottom plate therefore goes to en_b. xc_top
+    and xc_lead were scaled with the new parasitic load of tap. The
+    vdd_good rows hold the start at every corner, and ``make corners``
+    runs the bench at the crossings with cap_cmim at its limits.
