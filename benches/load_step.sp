@@ -5,6 +5,8 @@ load_step: vout across 5 mA load edges of 100 ns and 10 ns, 1 mA held
 
 .include ../circuits/ldo.sp
 
+.param iheld=0.001
+
 * ---------------------------------------------------------------------------
 * Supplies, reference, enables
 * ---------------------------------------------------------------------------
@@ -28,7 +30,7 @@ xldo   vdd 0 dvdd vref dvdd dvdd dvdd dvdd fb fb vout vdd_ok ldo
 *   release, 10 ns    10 us    10 ns
 *   rise, 10 ns       14 us    10 ns
 
-iheld  vout 0 1m
+iheld  vout 0 {iheld}
 cload  vout 0 10p
 istep  vout 0 pwl(0 5m  3u 5m  3.1u 0  7u 0  7.1u 5m
 +                 10u 5m  10.01u 0  14u 0  14.01u 5m)

@@ -19,6 +19,10 @@ xrt2    rt      fb       vss       rppd w=1u l=76u                  $ 15 uA: the
 xrb1    fb      rb       vss       rppd w=1u l=76u
 xrb2    rb      vss      vss       rppd w=1u l=76u
 
+* A lead across the top half keeps fb from lagging vout near the 40 MHz
+* phase crossing, where the divider's 20 kOhm meets the amplifier's input.
+xcff    vout    fb       cap_cmim w=8u l=8u                        $ 98 fF, 2.7 dB more gain margin at 5 mA, ff-cold
+
 * gate damping, 8.4 kOhm + 1.25 pF to vdd
 xrd     gate    damp     vss       rppd w=1u l=32u                  $ 8.4 kOhm, resistive near the 20-40 MHz pole pair of the Cc loop
 xcd     damp    vdd      cap_cmim w=29u l=29u                      $ 1.25 pF; open at DC, keeps the gate following vdd
@@ -37,7 +41,11 @@ xco4    vout    vss      cap_cmim w=91u l=91u
 * which follows fb at DC, with vref_ss. Each side feeds a sink of 9/16 of
 * the tail, so at rest neither output mirror conducts and the loop's DC
 * error is untouched. Past the dead zone the side's excess current is
-* mirrored into the gate, 13.5 times down and 12.5 times up.
+* mirrored into the gate. The mirrors are drawn 13.5:1 down and 12.5:1 up,
+* but their 0.3 um diodes are narrow and short, so at 0.3 uA in slow-cold
+* the gains are nearer 23 and 37, with 30% and 36% sigma. Matched units
+* large enough to hold a few percent would slow the diode nodes past the
+* edge.
 *
 * The gain is half of the first cut's. The first 30 ns of a 100 ns edge
 * are held by the amplifier alone, before the mirror inputs climb out of
@@ -60,13 +68,13 @@ xcopy_cap    vout      fb_copy   cap_cmim w=18.3u l=18.3u                       
 
 * load rise: pull the gate down
 xdown_diode  down_in   down_in   vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ smallest diode keeps down_in fast
-xdown_out    gate      down_in   vss          vss  sg13_hv_nmos w=4u l=0.45u ng=1   $ 13.5 times xdown_diode
+xdown_out    gate      down_in   vss          vss  sg13_hv_nmos w=4u l=0.45u ng=1   $ drawn 13.5 times xdown_diode
 
 * load release: pull the gate up
 xup_diode    up_in     up_in     vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ as xdown_diode
 xup_copy     up_mirror up_in     vss          vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 $ 5 times xup_diode
 xup_mirror   up_mirror up_mirror vdd          vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1  $ smallest diode keeps up_mirror fast
-xup_out      gate      up_mirror vdd          vdd  sg13_hv_pmos w=1.25u l=0.4u ng=1 $ 2.5 times xup_mirror, 12.5 times in all
+xup_out      gate      up_mirror vdd          vdd  sg13_hv_pmos w=1.25u l=0.4u ng=1 $ 2.5 times xup_mirror, drawn 12.5 times in all
 
 * boost holds while pass_en is low
 * supply and ibst are held too, because with the 8 um mirrors off they are

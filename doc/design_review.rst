@@ -6,10 +6,12 @@ The findings DR1 to DR8 come from the design review of the plan that
 preceded design work, in which the reviewers had only the specification and
 the plan. Each finding names a failing case, and the test or run that now
 covers it. A second reading of the plan added R2-1 and
-R2-2, and the first transistor runs added R3-1. Figures are from
-``signoff run signoff/regulator.toml`` on the commit that carries this
-table, which simulates the extracted error amplifier core with the other
-blocks from their schematics, unless the row says otherwise.
+R2-2, and the first transistor runs added R3-1. The figures of a failing
+case are those measured when the case was found. The test column names
+the rows that now cover each finding. Their figures are given once, in the
+README's results table and in the datasheet, from ``signoff run
+signoff/regulator.toml``, and in doc/corners.rst from ``make corners``.
+Only the runs made for a single finding are quoted here.
 
 1.1 Findings
 ==========================================================================
@@ -34,16 +36,15 @@ that covers it.
      - Output branch at 20 uA through a 1:2 top mirror, Cc 7.5 pF. The
        first transistor run showed the pair is worst at 1 and 5 mA rather
        than at no load (R2-1), which the gate damping network fixes.
-     - loop bench, rows loop_pm and loop_gm at 0 and 5 mA, every corner:
-       at least 65.1 degrees and 11.8 dB.
+     - loop bench, rows loop_pm and loop_gm at 0 and 5 mA, every corner.
    * - DR2
      - vout at 3 sigma: the folding sinks' current error enters with
        gm_sink / gm1 of 1.6 or more, 38 mV at vout with L near 1 um.
      - breaks vout
      - Sinks of 88 um2 units (176 and 264 um2 a side, L = 4 um), pair
        40 um2 a device, mirror 40 um2 a unit, divider rppd 1 um wide.
-     - dc_out, 20 samples a corner and load: 1.1877 to 1.2121 V at
-       3 sigma, with the input offset printed beside vout.
+     - dc_out, row vout with 20 samples a corner and load, with the
+       input offset printed beside vout.
    * - DR3
      - No load at fast-hot: the pass device needs the gate at the
        amplifier's upper swing limit, the top cascode leaves saturation and
@@ -53,9 +54,9 @@ that covers it.
        from ``make gmid``). The pass device is 100/0.5 um, the top mirror
        was rebiased and the nMOS cascodes got drain shields (failure notes
        3, 8 and 9).
-     - dc_out prints gate_headroom_v and stack_vds_v. ea_ol at the
-       regulator's own gate voltage gives 82.4 dB at ff_3v6_85 and 74.6 dB
-       at worst over the review corners (ss_3v0_85, ``make corners``).
+     - dc_out prints gate_headroom_v and stack_vds_v. Row ea_gain from
+       ea_ol at the regulator's own gate voltage, at the locked corners
+       and at the review corners (``make corners``).
    * - DR4
      - Load falls from 5 to 0 mA in 10 ns, or vdd steps 3.0 to 3.6 V: only
        the mirror's 20 uA lifts the gate and vout reaches about 2.7 V.
@@ -71,26 +72,25 @@ that covers it.
      - level_up defaults low: a capacitor pair sets the latch while vdd
        ramps and a weak keeper holds out low with no static current.
        Host conditions go in the datasheet, which is not written yet.
-     - powerup rows (out at most 0.3 V, 0.5 mV at worst); wake rows
-       function_typical and function check vout when ready rises.
+     - rows powerup_ramp and powerup_nodvdd (out at most 0.3 V), and
+       function_typical and function, which check vout when ready rises.
    * - DR6
      - en falls while clk is stopped, and a synchroniser that waits for a
        clock never leaves READY.
      - breaks ipd
      - en low clears the synchroniser, counter and state asynchronously.
-     - ipd bench stops the clock before en falls: 0.0041 uA at ff_3v6_85.
-       The logic bench case comes with the logic bench.
+     - ipd bench, which stops the clock before en falls, and the logic
+       bench, row logic_bench.
    * - DR7
      - Slow-cold bias takes longer than a 400 ns BIAS or 200 ns AMP step.
      - eats wake margin
      - BIAS 12 and AMP 8 cycles at 20 MHz.
-     - ref_start, every corner: 0.25 us at most. wake at ss_3v0_m40:
-       2.64 us.
+     - rows ref_start and wake, every corner.
    * - DR8
      - The stretch wake of 1 us cannot be reached by shorter steps.
      - stretch only
      - None in this design. The wake boost is planned later.
-     - wake_stretch row, printed: 2.00 to 2.64 us.
+     - wake_stretch row, printed as missed.
    * - R2-1
      - At 5 mA the compensation pole pair is least damped and the loop
        gain peaks near 40 MHz with about 1 dB of gain margin.
@@ -99,8 +99,8 @@ that covers it.
        0 dB crossing at 1 and 5 mA. An rppd of 8.4 kOhm and a cap_cmim of
        1.25 pF from the gate to vdd damp the pair and leave the gate
        following vdd (failure notes 1 and 9).
-     - loop bench, loop_pm and loop_gm, every corner: 65.1 degrees and
-       11.8 dB at worst, 10.45 dB at ff_3v6_m40 (``make corners``).
+     - loop bench, loop_pm and loop_gm, every corner, and at the review
+       corners (``make corners``).
    * - R2-2
      - The amplifier gain is measured with its output at 0.6 V, where the
        pass gate never sits, so a mirror that loses its cascode gain at the
@@ -109,7 +109,7 @@ that covers it.
      - Held: at ff_3v6_85 and no load the gain was 51.5 dB. ea_ol now
        servos each of two amplifiers to the gate voltage of a regulator at
        0 and 5 mA at the same corner and reports the lower gain.
-     - ea_ol, every corner: 82.4 dB at ff_3v6_85, 83.3 dB at tt_3v3_27.
+     - ea_ol, row ea_gain, every corner.
    * - R3-1
      - At pass release the loop slews from vout = 0, the Cc current turns
        the output cascode off, and the gate stays low while vout passes
@@ -118,7 +118,7 @@ that covers it.
      - soft_start holds the amplifier's reference input at vss until
        pass_en rises and then lets it follow vref with a 200 ns time
        constant. Its own review is in section 1.3.
-     - wake row wake_overshoot (at most 120 mV): 0 mV at every corner.
+     - wake row wake_overshoot (at most 120 mV), every corner.
 
 1.2 Review of the first landing
 ==========================================================================
@@ -146,12 +146,12 @@ are the thirteen of ``make corners`` (section 3).
        mirror's 20 uA moves the gate.
      - damages the 1.2 V load
      - A load-edge boost in pass_stage, outside the drawn core (failure
-       notes 11 and 12). It costs 3.7 uA of iq (115.6 uA at tt_3v3_27).
-       10 ns edges still reach 2.10 V and 0.80 V, and the datasheet will
-       state 100 ns as the fastest load edge.
+       notes 11 and 12), reworked after the review of the second landing
+       (S1 and S7 in section 1.5). 10 ns edges still overshoot, and the
+       datasheet states 100 ns as the fastest load edge.
      - load_step bench, rows load_release (at most 1.32 V) and load_rise
-       (at least 1.08 V): 1.318 V and 1.086 V at worst over the review
-       corners (ss_wcs_3v0_85).
+       (at least 1.08 V) at every corner, their mismatch rows and the
+       review corners. ss_wcs_3v0_85 misses and is listed open (S1).
    * - L2
      - ea_gain was 62.4 dB at ff_3v6_85 and 60.6 dB at ff_wcs_3v6_85 with
        no load, where the gate sits 0.52 V below vdd, and 62.4 dB at 5 mA
@@ -159,10 +159,9 @@ are the thirteen of ``make corners`` (section 3).
      - margin under 3 dB
      - Drain shields over the nMOS cascodes and a 100 um pass device
        (failure notes 8 and 9).
-     - ea_ol at 0 and 5 mA, every review corner: 74.6 dB at worst
-       (ss_3v0_85). Row ea_gain_mismatch, 10 samples a corner: 81.7 dB.
-       dc_out prints gate_headroom_v (0.50 V at worst) and stack_vds_v
-       (0.45 V at worst).
+     - ea_ol at 0 and 5 mA, every review corner (``make corners``), and
+       row ea_gain_mismatch, 10 samples a corner. dc_out prints
+       gate_headroom_v and stack_vds_v (doc/corners.rst).
    * - L3
      - ready is a timer, so a clock 20% fast raises ready before vout has
        settled at slow MOS, 3.0 V, 85 C.
@@ -194,9 +193,9 @@ are the thirteen of ``make corners`` (section 3).
    * - L6
      - iq was 111.9 uA of 120 uA at tt_3v3_27.
      - small margin
-     - The load-edge boost keeps its cost to 3.7 uA, and the vdd-good
-       detector draws 1.8 uA.
-     - iq row: 117.5 uA.
+     - The budget was set again after the review of the second landing
+       (S2 in section 1.5).
+     - rows iq and iq_mismatch.
    * - L7
      - vdd collapses and returns in 1 us with the regulator enabled, the
        soft start is not reset, and vout peaks near 2.5 V.
@@ -214,8 +213,8 @@ are the thirteen of ``make corners`` (section 3).
      - substrate injection beside the receiver
      - Holds driven by amp_en_b clamp comp and fold_l to vss in
        power-down (failure note 10).
-     - ipd bench, rows pd_comp_low and pd_fold_low (at least -0.3 V):
-       -0.020 V and -0.030 V at worst over the review corners.
+     - ipd bench, rows pd_comp_low and pd_fold_low (at least -0.3 V),
+       and the review corners.
    * - L9
      - No row judged the reference's start on a vdd ramp. Without xhold
        the start moved from 6.3 to 6.8 us to 9.0 to 11.7 us on the 10 us
@@ -224,7 +223,7 @@ are the thirteen of ``make corners`` (section 3).
      - Row ref_ramp_start, at most 8.3 us, which is where the ramp passes
        3.0 V. The sizing comments that the simulation contradicted were
        corrected.
-     - ref_start bench: 6.00 to 7.05 us over the review corners.
+     - ref_start bench, row ref_ramp_start, and the review corners.
 
 1.3 Review of the additions
 ==========================================================================
@@ -255,7 +254,7 @@ now covers each.
      - The boost's tail, its copy and its sinks went from L = 2 um to
        L = 8 um (failure note 13).
      - Rows boost_down_rest and boost_up_rest, 20 samples at each of the
-       three corners, 0 and 5 mA: 0.148 V at worst. The two seed-5 cases, rerun by hand:
+       three corners, 0 and 5 mA. The two seed-5 cases, rerun by hand:
        4 pV at most.
    * - R4-2
      - load_rise at slow MOS with wcs passives, 3.0 V, 85 C, a corner
@@ -264,15 +263,16 @@ now covers each.
      - misses a project row inside the ranges
      - xcfx to 0.5 pF, with the L = 8 um mirrors (failure note 11). The
        corner ss_wcs_3v0_85 joined the review corners.
-     - ``make corners``, load_step at 13 corners: 1.3181 V and
-       1.0856 V at ss_wcs_3v0_85.
+     - ``make corners``, load_step at 13 corners. With the boost of the
+       second landing ss_wcs_3v0_85 misses again (S1 in section 1.5).
    * - R4-3
      - iq is 115.6 uA of 120 uA at tt_3v3_27, and one of 15 mismatch
        samples there drew 120.9 uA.
      - small margin
      - None. The row judges the typical corner without mismatch, as the
-       specification sets it. The datasheet will give the spread.
-     - iq row: 115.6 uA.
+       specification sets it. The review of the second landing made
+       the spread a row of its own (S2 in section 1.5).
+     - rows iq and iq_mismatch.
 
 The review found no fault in the other blocks. A sequenced wake at 1 mA
 at seven corners took 1.95 to 2.44 us with no overshoot, so the boost did
@@ -284,8 +284,8 @@ ff_3v6_m40. On a 10 us vdd ramp ibst tracked iref at about 0.1. The
 drain shields were not run in a case of their own.
 
 Two observations were not counted as faults. The 10 ns load edges reach
-1.74 to 2.10 V and 0.81 to 0.92 V, and the datasheet will give 100 ns as
-the fastest edge. A vdd ramp with the enables already high lifts vout to
+1.74 to 2.10 V and 0.81 to 0.92 V, and the datasheet gives 100 ns as
+the fastest edge (section 3.1, host conditions). A vdd ramp with the enables already high lifts vout to
 1.45 V at ss_3v0_m40, which the host condition that en stays low until
 vdd is in range excludes.
 
@@ -322,8 +322,7 @@ or the reason for none and the run that now covers each.
        of 10 samples at ss_3v0_m40.
      - vdd_good bench, rows vdd_good_rise (at most 2.95 V),
        vdd_good_rise_mismatch (at most 2.98 V), vdd_good_fall (at least
-       2.3 V), vdd_good_hysteresis and vdd_good_start. Before sign-off:
-       rising 2.60 to 2.77 V, 2.81 V at 3 sigma.
+       2.3 V), vdd_good_hysteresis and vdd_good_start.
    * - V2
      - vdd_dip at tt_3v3_27 stopped in its operating point, because the
        detector's switched supply floated while en was low.

@@ -335,3 +335,19 @@ names a corner outside the locked three.
     and xc_lead were scaled with the new parasitic load of tap. The
     vdd_good rows hold the start at every corner, and ``make corners``
     runs the bench at the crossings with cap_cmim at its limits.
+
+22. **Operating point of the wake bench.** In ``signoff run
+    signoff/regulator.toml`` the planted soft_start_length fault was not
+    caught, because the wake bench at tt_3v3_27 with the fault applied
+    stopped with "Transient op failed, timestep too small" and gave no
+    figure. gmin stepping and source stepping had failed before it. In the
+    same run the mismatch samples 7 and 9 of wake_mismatch at ss_3v0_m40
+    found their operating point only by the transient fallback. With en
+    low, nodes behind the disabled blocks' off switches are set only by
+    junction leakage, and the Newton solution of such nodes is fragile.
+    Which node failed was not traced. The wake bench now gives every
+    node 1 TOhm to ground (``.option rshunt=1e12``), a few pA at most. The
+    fault at tt_3v3_27 then gives a wake of 3.137 us against the row's
+    3 us, and ten samples at ss_3v0_m40 converged without the fallback,
+    2.486 to 2.536 us against 2.480 to 2.533 us before (``signoff sim
+    signoff/regulator.toml wake``, extracted core).
