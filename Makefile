@@ -85,7 +85,7 @@ extract: layout
 sim: rtl layout
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || \
 	  { echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
-	signoff sim $(CONFIG) wake --corner $(CORNER) --out build/sim
+	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 -j 1 --out build/sim
 	$(PYTHON) scripts/plot_wake.py build/sim/spec/wake/$(CORNER)_iload_0.001/wake.txt \
 	  build/wake_$(CORNER).png --title "wake at $(CORNER), 1 mA, transistors"
 	@echo "wake plot: build/wake_$(CORNER).png"
@@ -95,7 +95,7 @@ sim: rtl layout
 # ---------------------------------------------------------------------------
 
 REVIEW          := review/crossings.toml
-REVIEW_BENCHES  := dc_out ipd wake loop psrr ea_ol ref_start powerup load_step vdd_good boost_loop
+REVIEW_BENCHES  := dc_out iq ipd wake loop psrr ea_ol ref_start powerup load_step vdd_good boost_loop
 REVIEW_CORNERS  := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(LIMITS) $(REVIEW) | grep -E '^(tt|ss|ff|sf|fs)_' | paste -sd, -)
 
 # The table is written even when a row misses, and the target then fails.

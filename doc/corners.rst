@@ -62,59 +62,64 @@ They are not run by CI.
 
 The table gives each row's worst figure at each corner, with the least
 value for a lower limit and the greatest for an upper one. It was made by
-``make corners`` on commit 8cfc3df, which runs the benches dc_out, ipd,
-wake, loop, psrr, ea_ol, ref_start, powerup and load_step through
-``signoff sim`` without mismatch and types the table out with
-``scripts/corner_table.py``. Every bench simulates the extracted error
-amplifier core and the other blocks from their schematics. Units are those
-of the locked rows (dB, MHz, V, uA, us, deg and mV).
+``make corners`` on commit 83d5828, which runs the benches dc_out, iq,
+ipd, wake, loop, psrr, ea_ol, ref_start, powerup, load_step, vdd_good and
+boost_loop through ``signoff sim`` without mismatch and types the table
+out with ``scripts/corner_table.py``. Every bench simulates the extracted
+error amplifier core and the other blocks from their schematics. Units
+are those of the locked rows (dB, MHz, V, uA, us, deg, mV and ns).
 
-The table predates the vdd-good detector and the kit input cells on clk,
-en and rst_n, and it was not run again after them. At the three locked
-corners these added 1.8 uA to iq at tt_3v3_27 and raised ipd at
-ff_3v6_85 from 0.0041 to 0.0045 uA. The wake grew by 48 to 98 ns (2.280,
-2.737 and 2.053 us in the sign-off run), from the detector's start and
-from the bench's en edge, which now falls at the synchroniser's slowest
-phase (failure note 15). The other rows of the locked corners moved by no
-more than their last printed digit. The detector's own figures at twelve
-corners are in section 1.4 of the design review.
+===================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
+Row                  tt_3v3_27       ss_3v0_m40      ff_3v6_85       ss_3v0_85       ff_3v0_85       ff_3v6_m40      sf_3v0_m40      sf_3v6_85       fs_3v0_m40      fs_3v6_85       ss_bcs_3v0_m40  ff_wcs_3v6_85   ss_wcs_3v0_85
+===================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
+boost_peaking        13.36 (missed)  13.13 (missed)  12.36 (missed)  11.39 (missed)  10.06 (missed)  18.03 (missed)  17.37 (missed)  12.87 (missed)  14.6 (missed)   11.25 (missed)  21.61 (missed)  9.667 (missed)  9.537 (missed)
+ea_gain              83.43           84.37           80.7            74.71           78.78           87.82           88.3            83.19           79.94           80.59           88.52           81.93           75.42
+ea_ugbw              5.711           5.516           6.165           5.308           5.4             6.354           6.254           5.626           5.974           5.372           6.736           5.033           4.823
+function             1.199 to 1.199  1.198 to 1.198  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.197 to 1.197  1.197 to 1.197
+function_typical     1.199 to 1.199  1.198 to 1.198  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.197 to 1.197  1.197 to 1.197
+ipd                  0.0002475       0.0001376       0.004505        0.0005063       0.002998        0.0004785       0.0001736       0.00195         0.0001389       0.0011          0.000147        0.004503        0.0005024
+iq                   103.8           81.52           133.9 (missed)  115.1           112.1           94.27           93.05           118             91.26           115.6           108.3           101.1           100.5
+load_release         1.288           1.273           1.295           1.314           1.31            1.262           1.268           1.302           1.271           1.308           1.268           1.311           1.327 (missed)
+load_release_ring    1.199           1.199           1.199           1.199           1.199           1.199           1.2             1.199           1.199           1.199           1.199           1.199           1.199
+load_rise            1.114           1.114           1.113           1.089           1.103           1.131           1.126           1.104           1.125           1.1             1.125           1.101           1.08
+load_rise_ring       1.199           1.199           1.199           1.199           1.199           1.199           1.2             1.199           1.199           1.199           1.199           1.199           1.199
+loop_gm              14.33           14.29           13.89           16.29           14.93           12.61           12.92           14.44           13.9            15.45           13.52           14.92           16.67
+loop_pm              64.23           68.53           59.71           61.89           62.06           66.4            66.59           61.26           67.1            61.86           64.63           63.2            63.52
+pd_comp_low          -0.0175         -0.01446        -0.0192         -0.01675        -0.01777        -0.01768        -0.01464        -0.01887        -0.01541        -0.01939        -0.01402        -0.0198         -0.01697
+pd_fold_low          -0.02867        -0.02533        -0.02904        -0.02732        -0.02636        -0.02961        -0.02752        -0.02967        -0.02689        -0.02806        -0.02744        -0.02688        -0.02634
+powerup_nodvdd       0.0003851       0.0003235       0.0004361       0.0004439       0.0003624       0.0002954       0.000307        0.0005205       0.0002558       0.0004485       0.0003223       0.0004376       0.0004449
+powerup_ramp         9.859e-07       1.05e-06        1.02e-06        1.619e-06       1.199e-06       6.077e-07       9.64e-07        1.194e-06       7.772e-07       1.045e-06       1.05e-06        1.02e-06        1.619e-06
+psrr                 73.06           72.27           72.74           71.83           72.47           73.07           73.59           71.67           73.38           71.8            74.24           70.26           71
+ref_ramp_start       5.433           5.928           5.297           5.574           5.227           5.976           5.849           5.213           5.949           5.246           6.06            5.165           5.521
+ref_start            0.3607          0.4436          0.2436          0.2894          0.1559          0.4112          0.3835          0.3332          0.3901          0.333           0.2976          0.4097          0.1993
+vdd_good_fall        2.551           2.666           2.439           2.546           2.428           2.553           2.583           2.458           2.642           2.515           2.68            2.42            2.536
+vdd_good_hysteresis  125.6           124.2           125.7           127.5           127.1           123             123.1           126.9           123.5           127.7           122.8           128.3           128.7
+vdd_good_rise        2.676           2.79            2.564           2.673           2.556           2.676           2.706           2.585           2.765           2.643           2.803           2.548           2.665
+vdd_good_start       30.09           36.38           27.67           39.64           25.73           22.09           26.99           27.93           33.9            32.98           55.35           23.59           36.3
+vout_nominal         1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.2 to 1.2      1.199 to 1.2    1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199
+wake                 2.273           2.507           2.071           2.3             2.289           2.25            2.263           2.283           2.272           2.288           2.115           2.513           2.534
+wake_overshoot       7.232e-05       0.0003369       7.908e-07       0.0001075       3.067e-05       4.305e-05       5.131e-05       7.872e-05       6.506e-05       5.407e-05       4.702e-05       0.0003675       0.0005187
+wake_stretch         2.273 (missed)  2.507 (missed)  2.071 (missed)  2.3 (missed)    2.289 (missed)  2.25 (missed)   2.263 (missed)  2.283 (missed)  2.272 (missed)  2.288 (missed)  2.115 (missed)  2.513 (missed)  2.534 (missed)
+===================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
 
-================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
-Row               tt_3v3_27       ss_3v0_m40      ff_3v6_85       ss_3v0_85       ff_3v0_85       ff_3v6_m40      sf_3v0_m40      sf_3v6_85       fs_3v0_m40      fs_3v6_85       ss_bcs_3v0_m40  ff_wcs_3v6_85   ss_wcs_3v0_85
-================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
-ea_gain           83.31           84.23           82.39           74.6            78.65           87.9            88.39           84.28           79.83           80.46           88.39           81.83           75.32
-ea_ugbw           5.717           5.513           6.177           5.295           5.399           6.392           6.253           5.639           5.973           5.384           6.719           5.057           4.816
-function          1.199 to 1.199  1.197 to 1.197  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.197 to 1.197  1.197 to 1.197
-function_typical  1.199 to 1.199  1.197 to 1.197  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.197 to 1.197  1.197 to 1.197
-ipd               0.0002099       0.0001145       0.004073        0.0004565       0.002703        0.002075        0.0001468       0.001762        0.0001125       0.001001        0.000121        0.00407         0.0004511
-load_release      1.275           1.294           1.28            1.302           1.295           1.28            1.286           1.282           1.278           1.292           1.287           1.292           1.318
-load_rise         1.112           1.108           1.112           1.093           1.102           1.128           1.122           1.102           1.119           1.099           1.122           1.099           1.086
-loop_gm           12.17           12.1            11.8            14.12           12.77           10.45           10.78           12.24           11.75           13.26           11.44           12.65           14.42
-loop_pm           68.91           72.63           65.09           67.04           67.2            70.57           70.95           66.34           71.33           66.87           69.24           68.03           68.46
-pd_comp_low       -0.01759        -0.01453        -0.01929        -0.01687        -0.01788        -0.01773        -0.01472        -0.01899        -0.01548        -0.01948        -0.01411        -0.01988        -0.01709
-pd_fold_low       -0.02855        -0.02523        -0.02905        -0.02737        -0.02638        -0.02932        -0.02731        -0.02965        -0.02672        -0.02799        -0.02733        -0.02667        -0.02632
-powerup_nodvdd    0.0003851       0.0003235       0.0004361       0.0004439       0.0003624       0.0002954       0.000307        0.0005205       0.0002558       0.0004485       0.0003223       0.0004376       0.0004449
-powerup_ramp      9.859e-07       1.05e-06        1.02e-06        1.619e-06       1.199e-06       6.077e-07       9.64e-07        1.194e-06       7.772e-07       1.045e-06       1.05e-06        1.02e-06        1.619e-06
-psrr              72.15           71.36           72              71.03           71.63           72.28           72.66           70.92           72.48           71.09           73.36           69.6            70.17
-ref_ramp_start    6.383           6.772           6.321           6.158           6.005           7.054           6.725           6.278           6.791           6.276           6.818           6.348           6.085
-ref_start         0.2233          0.2527          0.1979          0.2338          0.2244          0.2112          0.2237          0.2191          0.2295          0.2233          0.2133          0.2361          0.2563
-vout_nominal      1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.2 to 1.2      1.199 to 1.2    1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199  1.199 to 1.199
-wake              2.232           2.639           2.005           2.241           2.229           2.271           2.279           2.222           2.295           2.228           2.04            2.462           2.486
-wake_overshoot    0.0001348       0.000658        2.423e-06       0.0001989       4.455e-05       8.166e-05       0.0001019       0.0001313       0.0001459       0.0001066       0.0001092       0.000317        0.0005743
-wake_stretch      2.232 (missed)  2.639 (missed)  2.005 (missed)  2.241 (missed)  2.229 (missed)  2.271 (missed)  2.279 (missed)  2.222 (missed)  2.295 (missed)  2.228 (missed)  2.04 (missed)   2.462 (missed)  2.486 (missed)
-================  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============  ==============
+The table marks a figure "missed" wherever it is outside its row's limit,
+although some rows are set at one corner only. iq is limited at
+tt_3v3_27 alone, as the specification sets it, so its figures elsewhere
+(81.5 to 133.9 uA) are listed for the datasheet and miss nothing.
+boost_peaking is open at every corner (failure note 20). The one miss of a
+row that applies there is load_release at slow MOS with wcs passives,
+3.0 V, 85 C, 1.327 V against 1.32 V, with load_rise at 1.080 V against
+1.08 V at the same corner. Section 3.3 gives both with mismatch, and the
+item is open in the list of pending rows. wake_stretch is a stretch row
+that the design does not reach.
 
-Every row is met at every corner. wake_stretch is a stretch row that the
-design does not reach. The closest margins are at slow MOS with wcs
-passives, 3.0 V, 85 C, where load_release is 1.318 V against 1.32 V and
-load_rise 1.086 V against 1.08 V, and loop_gm at ff_3v6_m40 (10.45 dB
-against 10 dB). ea_gain is lowest at ss_3v0_85, where the 5 mA gate sits
-lowest. The mismatch rows (vout, ea_gain_mismatch, boost_down_rest and
-boost_up_rest) are run by ``signoff run`` at the three locked corners and
-not here. In the ipd
-bench at ff_3v6_m40 the operating point failed gmin and source stepping
-and was found by ngspice's transient fallback. That corner holds no ipd
-row, and the figure is listed as found.
+Every other row is met at every corner. The closest margins are loop_pm
+at ff_3v6_85 with no load (59.7 degrees), loop_gm at ff_3v6_m40 and 5 mA
+(12.6 dB, after the lead capacitor of failure note 23), and ea_gain at
+ss_3v0_85 (74.7 dB), where the 5 mA gate sits lowest. vdd_good_start is
+slowest at ss_bcs_3v0_m40 (55 ns), where cap_cmim is at its largest. The
+mismatch rows are run by ``signoff run`` at the corners they name and not
+here. No operating point in this run needed ngspice's transient fallback.
 
 3.2 Gate swing and fast load edges
 ==========================================================================
@@ -135,73 +140,112 @@ which no row judges. The table below is from the same run.
      - Peak, 10 ns fall
      - Dip, 10 ns rise
    * - tt_3v3_27
-     - 0.641 V
-     - 1.007 V
-     - 1.938 V
-     - 0.864 V
+     - 0.624 V
+     - 1.008 V
+     - 1.967 V
+     - 0.870 V
    * - ss_3v0_m40
-     - 0.766 V
+     - 0.752 V
      - 0.725 V
-     - 2.052 V
-     - 0.888 V
+     - 2.080 V
+     - 0.894 V
    * - ff_3v6_85
-     - 0.518 V
-     - 1.276 V
-     - 1.837 V
-     - 0.841 V
+     - 0.498 V
+     - 1.277 V
+     - 1.866 V
+     - 0.846 V
    * - ss_3v0_85
-     - 0.633 V
+     - 0.614 V
      - 0.448 V
-     - 2.040 V
-     - 0.804 V
+     - 2.076 V
+     - 0.811 V
    * - ff_3v0_85
-     - 0.512 V
-     - 0.710 V
-     - 1.949 V
-     - 0.832 V
+     - 0.494 V
+     - 0.711 V
+     - 1.984 V
+     - 0.838 V
    * - ff_3v6_m40
-     - 0.645 V
-     - 1.534 V
-     - 1.831 V
-     - 0.916 V
+     - 0.631 V
+     - 1.536 V
+     - 1.854 V
+     - 0.921 V
    * - sf_3v0_m40
-     - 0.678 V
-     - 0.871 V
-     - 1.909 V
-     - 0.904 V
+     - 0.664 V
+     - 0.872 V
+     - 1.921 V
+     - 0.909 V
    * - sf_3v6_85
-     - 0.540 V
-     - 1.234 V
-     - 1.907 V
-     - 0.833 V
+     - 0.521 V
+     - 1.236 V
+     - 1.933 V
+     - 0.839 V
    * - fs_3v0_m40
-     - 0.740 V
+     - 0.726 V
      - 0.775 V
-     - 1.957 V
-     - 0.897 V
+     - 1.988 V
+     - 0.902 V
    * - fs_3v6_85
-     - 0.601 V
-     - 1.137 V
-     - 1.957 V
-     - 0.824 V
+     - 0.582 V
+     - 1.138 V
+     - 2.002 V
+     - 0.830 V
    * - ss_bcs_3v0_m40
-     - 0.777 V
+     - 0.762 V
      - 0.679 V
-     - 1.917 V
-     - 0.891 V
+     - 1.928 V
+     - 0.896 V
    * - ff_wcs_3v6_85
-     - 0.504 V
-     - 1.339 V
-     - 1.943 V
-     - 0.841 V
+     - 0.485 V
+     - 1.341 V
+     - 1.988 V
+     - 0.847 V
    * - ss_wcs_3v0_85
-     - 0.627 V
+     - 0.608 V
      - 0.479 V
-     - 2.101 V
-     - 0.806 V
+     - 2.148 V
+     - 0.813 V
 
-The gate is at least 0.50 V below vdd at no load (ff_wcs_3v6_85) and the
+The gate is at least 0.49 V below vdd at no load (ff_wcs_3v6_85) and the
 stack keeps at least 0.45 V at 5 mA (ss_3v0_85). A 10 ns edge is faster
-than the load-edge boost can follow, and vout then reaches 2.10 V on a
-fall and 0.80 V on a rise at slow MOS, 85 C. The datasheet will give
-100 ns as the fastest load edge.
+than the load-edge boost can follow, and vout then reaches 2.15 V on a
+fall at slow MOS with wcs passives, 85 C, and 0.81 V on a rise at
+ss_3v0_85. The datasheet gives 100 ns as the fastest load edge.
+
+3.3 Load edges with mismatch
+==========================================================================
+
+The rows load_release_mismatch and load_rise_mismatch judge 20 mismatch
+samples at ss_3v0_m40 in CI. The load_step bench was also run once with
+20 samples at two other corners, outside CI, with the commands below, on
+the circuits of the sign-off run in the README (core extracted). The next
+table gives the figures, with the held current at 1 mA as in the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Release peak, nominal
+     - Release peak, 20 samples
+     - Rise dip, nominal
+     - Rise dip, 20 samples
+   * - ff_3v6_85
+     - 1.295 V
+     - 1.281 to 1.311 V, none above 1.32 V
+     - 1.113 V
+     - 1.105 to 1.119 V, none below 1.08 V
+   * - ss_wcs_3v0_85
+     - 1.327 V
+     - 1.313 to 1.351 V, 14 above 1.32 V
+     - 1.080 V
+     - 1.064 to 1.091 V, 10 below 1.08 V
+
+The commands were ``signoff sim signoff/regulator.toml load_step --corner
+ff_3v6_85 --samples 20`` and ``signoff sim review/crossings.toml load_step
+--corner ss_wcs_3v0_85 --samples 20``. At slow MOS with wcs passives,
+3.0 V, 85 C the loop and the boost are both at their slowest, and the
+release peak is set late in the edge, after the boost's first burst
+(design review, B1). The miss stays open in the list of pending rows.
+The ring figures (release_low_v and rise_high_v) stayed within the ring
+rows' limits in every sample at both corners, at 1.191 V and 1.207 V at
+worst, which is each sample's own vout at rest.

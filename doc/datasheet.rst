@@ -94,21 +94,33 @@ check them.
   shifters hold every enable low (rows powerup_nodvdd and powerup_ramp),
   but the regulator cannot be enabled.
 - en is held low until vdd is in range at power-up. An early en is
-  tolerated, because the vdd-good detector holds the sequencer in OFF
-  below its rising threshold. On a 10 us vdd ramp at ss_3v0_m40 with en
-  already high, ready rose at about 14 us with no overshoot (review of
-  the detector).
+  tolerated on a slow ramp, because the vdd-good detector holds the
+  sequencer in OFF below its rising threshold. On a 10 us vdd ramp at
+  ss_3v0_m40 with en already high, ready rose at about 14 us with no
+  overshoot (design review, section 1.4, on the first detector). The
+  detector's capacitive lead, which speeds it on a falling
+  vdd, also lifts it on a rising one. On a 1 us ramp from 0 to 3.3 V
+  vdd_ok rose at 2.51 V, and a 1 us ramp to 2.64 V gave a 0.58 us pulse
+  on vdd_ok. The first wake on that 1 us ramp still gave ready 3.85 us
+  after en with vout at 1.198 V and no overshoot (design review, B5).
+  These figures are from review runs at ss_3v0_m40 with the core
+  extracted and the detector from its schematic.
 - vref is present at 0.6 V whenever en is high, because the vdd-good
   detector compares vdd against it.
 - The clock stays within 10 to 21 MHz. ready is counted in clock
   cycles, not measured, and over that range it rises only after vout is
   within 1% of its final value at the slowest corner. The clock may stop
   while en is low, since en clears the sequencer without a clock.
-- Load steps of 5 mA take 100 ns or longer. A 10 ns edge is beyond what
-  the 60 pF on the output can absorb. vout then reaches 2.05 V on release
-  and 0.84 V on rise over the three sign-off corners (load_step bench,
-  ``signoff run signoff/regulator.toml``), and 2.10 V and 0.80 V at the
-  worst review corner (``make corners``, doc/corners.rst).
+- Load steps of 5 mA take 100 ns or longer, with at least 1 mA held. A
+  10 ns edge is beyond what the 60 pF on the output can absorb, and vout
+  then reaches up to 2.08 V on release and down to 0.85 V on rise over the three
+  sign-off corners (load_step bench, ``signoff run
+  signoff/regulator.toml``). From and to no load a 100 ns edge is not
+  held to the load rows' 1.08 to 1.32 V. There the rise dips to
+  1.008 V and the release peaks at 1.351 V at ff_3v6_85, and the rise
+  dips to 1.030 V at ss_3v0_m40 (``signoff sim signoff/regulator.toml
+  load_step --at iheld=0``, core extracted). The item is open (design
+  review, B4).
 - vdd falls and returns no faster than 1 us, the case that the vdd_dip
   bench holds. A dip with 50 ns edges can pass the vdd-good detector
   unseen and lift vout to 1.34 V (review finding V3).
@@ -127,10 +139,23 @@ layout, which every bench that holds the amplifier simulates.
 
 .. include:: characteristics.rst
 
-The quiescent current is held at the typical corner without mismatch, as
-the specification sets it. It spreads with mismatch: in a 15-sample run at
-tt_3v3_27 in the review of the additions, before the vdd-good detector,
-one sample drew 120.9 uA, and the detector adds 1.8 uA to every sample.
+The specification sets the quiescent current at the typical corner. It
+is also held with mismatch there (row iq_mismatch) and spreads over the
+corners as the next table shows. The locked corners' figures come from
+``make corners``, and the spread from the sign-off run, all with the core
+extracted.
+
+=========================================  ===========
+Quiescent current, no load                 Figure
+=========================================  ===========
+tt_3v3_27                                  103.8 uA
+ss_3v0_m40                                 81.5 uA
+ff_3v6_85                                  133.9 uA
+Over the thirteen review corners           81.5 to 133.9 uA
+tt_3v3_27, 20 mismatch samples, mean       103.7 uA
+tt_3v3_27, 20 mismatch samples, sigma      1.53 uA
+tt_3v3_27, mean + 3 sigma                  108.3 uA
+=========================================  ===========
 
 The supply and load sweeps of ``make sweeps`` (doc/sweeps, transistors,
 core extracted) give the line and load regulation in the next table, over
@@ -139,8 +164,8 @@ core extracted) give the line and load regulation in the next table, over
 ========================  ===========  ================
 Characteristic            Worst        Where
 ========================  ===========  ================
-Line regulation           49 uV/V      ff_3v6_85, 5 mA
-Load regulation           -9.7 uV/mA   ff_3v6_85
+Line regulation           51 uV/V      ff_3v6_85, 5 mA
+Load regulation           -9.0 uV/mA   ff_3v6_85
 ========================  ===========  ================
 
 4.1 Noise
@@ -151,13 +176,18 @@ regulator with its enables held high, at 1 mA (bench noise, run by
 ``make datasheet-plots``, transistors, core extracted). The reference is
 taken as quiet, so the figures are the regulator's own. The clock and the
 sequencer on dvdd are not in the estimate, because ngspice has no
-periodic noise analysis.
+periodic noise analysis. The bench also prints the noise density at
+10 kHz at fb_copy, the boost's copy of fb (61 nV/rtHz at tt_3v3_27), and
+at the vdd-good detector's tap (67 nV/rtHz). These are close to the
+thermal noise of the rppd resistors that bias the two nodes, 230 kOhm
+and about 250 kOhm, and neither node reaches vout at 10 kHz. The output
+figures are in the next table.
 
 =========================================  ===========  ===========
 Figure                                     tt_3v3_27    ff_3v6_85
 =========================================  ===========  ===========
-Output noise density at 10 kHz             163 nV/rtHz  177 nV/rtHz
-Integrated output noise, 10 Hz to 10 MHz   314 uV rms   338 uV rms
+Output noise density at 10 kHz             164 nV/rtHz  178 nV/rtHz
+Integrated output noise, 10 Hz to 10 MHz   286 uV rms   310 uV rms
 =========================================  ===========  ===========
 
 5 Operation
@@ -182,13 +212,19 @@ READY    \-      and ready                 regulating
 =======  ======  ========================  =======================================
 
 en is synchronised only once vdd_ok is high, so the vdd-good detector's
-start (37 to 63 ns) can cost one clock cycle. At 20 MHz ready rises 2.95
-to 3.00 us after en, and vout is within 1% of its final value before that
-at every corner (section 4). The wake curve below is the plot that
+start (28 to 36 ns) can cost one clock cycle. At 20 MHz ready rises
+2.95 us after en, or 3.00 us where the detector's start misses a clock
+edge. The wake to within 1% takes 2.07 to 2.51 us over the three corners
+and 2.49 to 2.54 us over 10 mismatch samples at ss_3v0_m40 (rows wake and
+wake_mismatch, ``signoff run signoff/regulator.toml``, core extracted).
+At 21 MHz, the top of the clock range, ready comes 2.81 or 2.86 us after
+en, at least 0.27 us after the slowest of those samples, so vout is within 1%
+before ready. The wake curve below is the plot that
 ``make sim CORNER=ss_3v0_m40`` draws (transistors with the sequencer in
-d_cosim, core extracted), committed as doc/img/wake.png. The step near
-0.6 V is the load-edge boost resisting the soft start's ramp, which costs
-about 0.26 us at this corner (failure note 11).
+d_cosim, core extracted), committed as doc/img/wake.png. vout is not
+monotonic near 0.7 V. There the load-edge boost resists the soft start's
+ramp, and vout falls back from 0.740 to 0.650 V at 1.75 us (design
+review, S7). It is not repaired in this release.
 
 .. image:: img/wake.png
 
@@ -207,8 +243,9 @@ The vdd-good detector compares a divided vdd with vref while en is high.
 Below its falling threshold it drives vdd_ok low, which clears the
 sequencer as en does. When vdd returns above the rising threshold the
 whole sequence runs again, soft start included, so vout comes back without
-overshoot. The detector draws 1.8 uA from vdd while enabled at tt_3v3_27
-(1.1 to 3.2 uA over the corners) and nothing while en is low. A dip below
+overshoot. The detector draws 3.0 uA from vdd while enabled at
+tt_3v3_27 (2.3 to 3.8 uA over the review corners) and nothing while en is
+low. A dip below
 the falling threshold restarts the wake however short it is, so a 200 ns
 dip to 2.5 V costs a 3 us outage of vout (review finding V4). The
 detector's figures are in the next table (bench vdd_good in
@@ -217,10 +254,14 @@ detector's figures are in the next table (bench vdd_good in
 ==========================  ===========  ===========  ===========
 Figure                      Min          Typ          Max
 ==========================  ===========  ===========  ===========
-Falling threshold           2.47 V       2.55 V       2.65 V
-Rising threshold            2.60 V       2.68 V       2.77 V
-Start from en               37 ns        47 ns        63 ns
+Falling threshold           2.44 V       2.55 V       2.67 V
+Rising threshold            2.56 V       2.68 V       2.79 V
+Start from en               28 ns        30 ns        36 ns
 ==========================  ===========  ===========  ===========
+
+The thresholds are measured on a vdd ramp of 20 mV/us. With mismatch
+the rising threshold at ss_3v0_m40 reaches 2.89 V at mean + 3 sigma of
+10 samples (row vdd_good_rise_mismatch).
 
 6 Typical curves
 ----------------
@@ -302,8 +343,9 @@ Output shields         none                                nMOS shields above th
 
 The published design's amplifier specification is set beside the figures
 reached here in the next table, as context. It is not this macro's
-specification. The figures here are for the extracted core at the worst of
-the three corners.
+specification. The figures here are for the extracted core, from the
+sign-off run, at the worst of the three corners unless a row gives all
+three.
 
 .. list-table::
    :header-rows: 1
@@ -314,18 +356,18 @@ the three corners.
      - Here
    * - DC gain
      - above 60 dB
-     - 82.4 dB (ea_gain)
+     - 80.7 dB (ea_gain)
    * - Unity-gain frequency into 5 pF
      - above 5 MHz
-     - 5.51 MHz (ea_ugbw)
+     - 5.52 MHz (ea_ugbw)
    * - Phase margin
      - above 45 degrees
-     - not run alone; the regulator's loop, which the amplifier closes,
-       has 65.1 degrees at worst (loop_pm)
+     - 83.3, 83.4 and 82.9 degrees at tt_3v3_27, ss_3v0_m40 and
+       ff_3v6_85 (ea_ol, the amplifier alone into 5 pF)
    * - Supply current
      - under 100 uA
-     - 70 uA by design (50 uA amplifier, 20 uA cascode bias), not run
-       alone
+     - 71.8, 54.7 and 95.2 uA at the same corners (ea_ol, ea_core's
+       supply)
    * - Reference current
      - 10 uA
      - 10 uA nominal from ref_beta

@@ -61,7 +61,7 @@ that covers it.
      - Load falls from 5 to 0 mA in 10 ns, or vdd steps 3.0 to 3.6 V: only
        the mirror's 20 uA lifts the gate and vout reaches about 2.7 V.
      - damages the load
-     - A load-edge boost in pass_stage drives the gate through 25:1
+     - A load-edge boost in pass_stage drives the gate through current
        mirrors when vout moves fast (L1 below). 10 ns edges and supply
        steps are outside the rows, and the datasheet states the limit.
      - load_step bench, rows load_release and load_rise (L1).
@@ -363,3 +363,223 @@ the crossings, en toggling while the detector starts, supply ripple and
 runt pulses on vdd_ok at the asynchronous clear were not run in the
 review. The last was judged by reading the RTL, since d_cosim cannot show
 it.
+
+1.5 Review of the second landing
+==========================================================================
+
+The second landing (ea_core drawn and extracted, the model, the logic
+bench, the load-edge boost and the vdd-good detector) was read and run
+again with mismatch and at the crossing corners. It reported the seven
+faults S1 to S7 below. A reading of the plan's changes for them added P3
+to P5. The rows named in the test column are judged by ``signoff run
+signoff/regulator.toml``, and their figures are in the README's results
+table and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - load_release with 20 mismatch samples peaked above 1.32 V in 2
+       samples at ss_3v0_m40 (1.328 V at worst) and in 10 at
+       ss_wcs_3v0_85, where load_rise also fell to 1.075 V. The boost's
+       minimum-size mirror diodes run below 1 uA and their gains spread
+       by 30 to 40% per sigma.
+     - breaks a project row for some parts
+     - The boost's gain was halved, which took out the ring (S7) and
+       narrowed the spread at ss_3v0_m40. Matched units large enough for
+       a few percent of gain sigma slow the diode nodes past the edge
+       (P4), and a standing current small enough to leave vout in place
+       did not reach the mirror inputs (failure note 20). At
+       ss_wcs_3v0_85 load_release is still missed nominally, and both
+       rows in about half of 20 mismatch samples. The item is open in the
+       list of pending rows.
+     - rows load_release_mismatch and load_rise_mismatch, 20 samples at
+       ss_3v0_m40. load_step with 20 samples at ss_wcs_3v0_85, outside
+       CI, in doc/corners.rst section 3.3.
+   * - S2
+     - iq with mismatch at tt_3v3_27: 40 samples, mean + 3 sigma
+       123.2 uA against 120 uA.
+     - binding row fails at 3 sigma
+     - The reference runs at 5 uA a branch with its 10 uA output kept,
+       the divider at 80 kOhm (15 uA, P3), and the detector's divider at
+       1.15 MOhm of rppd.
+     - rows iq and iq_mismatch (mean + 3 sigma of 20 samples at
+       tt_3v3_27, at most 120 uA). The datasheet gives iq at every
+       locked corner and the spread.
+   * - S3
+     - The detector's divider and the boost's fb_copy bias were rhigh,
+       which the specification does not name.
+     - circuit outside the specification
+     - Both are rppd, the detector's at 1.15 MOhm (P5) and the bias at
+       230 kOhm. No rhigh is left in circuits/.
+     - every vdd_good, vdd_dip and load row; the noise bench prints the
+       noise density at fb_copy and at the detector's tap.
+   * - S4
+     - wake with mismatch at ss_3v0_m40 reached about 2.92 us at mean +
+       3 sigma, while ready comes 2.86 us after en at 21 MHz.
+     - misleads the host, thin wake margin
+     - No change to the sequence. The wake at ss_3v0_m40 is shorter
+       after the changes of S1 to S3, and the datasheet's clock range was
+       checked against the slowest sample of the row below, against
+       which 21 MHz holds (datasheet section 5.1).
+     - row wake_mismatch, 10 samples at ss_3v0_m40, every sample at
+       most 3 us.
+   * - S5
+     - The datasheet's table of the published amplifier said "not run
+       alone" for phase margin and supply current.
+     - the comparison incomplete
+     - ea_ol prints the amplifier's phase margin into 5 pF and ea_core's
+       supply current.
+     - ea_ol at the three corners, datasheet section 8.
+   * - S6
+     - Figures copied by hand had drifted from their runs, the docs
+       said "will" for what was done, and the boost's devices and nets
+       had short names.
+     - a reader is misled
+     - Each figure is given once, from its run, and the review tables
+       cite the rows by name. The boost's devices and nets have whole-word
+       names (xdown_out, up_mirror, fb_copy and so on).
+     - read
+   * - S7
+     - The boost rang: at ss_3v0_m40 the 100 ns release swung vout
+       between 1.294 and 1.181 V at about 30 MHz, because the boost is a
+       second loop driven hard once its mirrors conduct.
+     - transient set by a limit cycle
+     - Half the gain removed the ring after each edge. The boost's own
+       loop still peaks far above 6 dB when held active, and that row is
+       open (failure note 20). The bursts within the edge remain (B1).
+     - rows load_release_ring (at least 1.19 V) and load_rise_ring (at
+       most 1.21 V) at every corner; row boost_peaking, open.
+   * - P3
+     - A 10 uA divider would leave about 50 degrees at ff_3v6_85, no
+       load.
+     - loop_pm near its limit
+     - The divider is 80 kOhm, 15 uA.
+     - rows loop_pm and loop_gm at every corner and at the crossings
+       (``make corners``).
+   * - P4
+     - Mirror units large enough for 5% gain sigma slow the diode nodes
+       past the edge.
+     - the S1 fix would undo the boost
+     - The small units were kept and the gain halved (S1).
+     - rows load_release_mismatch and load_rise_mismatch.
+   * - P5
+     - 3.1 MOhm of rppd slows the detector's start to about 140 ns.
+     - the S3 fix slows the detector
+     - 1.15 MOhm with the comparator's tail mirrored from the divider's
+       diode, and a kick capacitor that starts the tail (failure note
+       21).
+     - row vdd_good_start at every corner; vdd_good at the crossings with
+       cap_cmim at bcs and wcs (``make corners``).
+
+1.6 Review of the reworked boost and detector
+==========================================================================
+
+The reworked boost, divider, reference and detector of section 1.5 were
+reviewed against the specification and the plan by working concrete
+cases at the worst corners, with mismatch, in copies of the bench decks
+and in decks of the review's own. The review reported the five faults
+below. The figures in the failing-case column are those of the review's
+runs, on the circuits before the fixes in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B1
+     - load_step at ss_wcs_3v0_85: release 1.327 V and rise 1.079 V
+       nominally, and with 6 mismatch samples 1.308 to 1.353 V and 1.073
+       to 1.086 V. Within the 100 ns edge vout rises and falls in bursts
+       about 60 ns apart, because the half-gain boost engages in bursts.
+       At ff_3v6_85, 8 samples held the row, with a release sigma of
+       15 mV.
+     - breaks two project rows at a crossing corner
+     - None in this release. The ss_wcs_3v0_85 miss is open in the list
+       of pending rows with the figures of a 20-sample run. The bursts
+       inside the edge are the boost's own loop (row boost_peaking,
+       open).
+     - load_step with 20 samples at ss_wcs_3v0_85 and at ff_3v6_85
+       (doc/corners.rst section 3.3), outside CI.
+   * - B2
+     - loop at ff_3v6_m40, 5 mA: gain margin 9.92 dB against loop_gm's
+       10 dB, and 9.78 to 10.03 dB over 6 samples. The 80 kOhm divider
+       took 0.36 dB and the reworked boost 0.17 dB.
+     - breaks a project row at a crossing corner
+     - A 98 fF lead capacitor from vout to fb (xcff) keeps fb from
+       lagging vout near the 40 MHz phase crossing. In the loop bench at
+       ff_3v6_m40 and 5 mA, 25, 50, 98 and 182 fF gave 11.0, 11.9, 12.6
+       and 12.1 dB (``signoff sim review/crossings.toml loop``).
+     - rows loop_pm and loop_gm at every corner and at the crossings
+       (``make corners``).
+   * - B3
+     - A copy of the boost's two output mirrors, 30 samples at
+       ss_3v0_m40: gains of 22.8 (30% sigma) down and 36.7 (36% sigma)
+       up at 0.3 uA, against the drawn 13.5 and 12.5 that the comments
+       gave.
+     - misleads
+     - The comments give the measured gains and why the small units were
+       kept (P4). The spread is judged through the load rows with
+       mismatch.
+     - rows load_release_mismatch and load_rise_mismatch. The mirror
+       copy was run in the review only.
+   * - B4
+     - 5 mA edges of 100 ns from and to no load, which the datasheet
+       allows, miss the load rows' limits, while every load row holds
+       1 mA. From no load the gate sits 0.75 V below vdd and the rise
+       dips before the pull-down moves it. A rise 200 ns after a release
+       fell to 0.90 V.
+     - misleads the host, damages the load's margin
+     - None in this release. load_step takes the held current as a
+       parameter. The datasheet states the figures from no load and
+       that the load rows hold 1 mA, and the item is open in the list of
+       pending rows. A gate pre-bias near conduction is the fix left to
+       the load-transient mode.
+     - ``signoff sim signoff/regulator.toml load_step --at iheld=0`` at
+       the three corners, outside CI (datasheet section 3.1).
+   * - B5
+     - On a vdd ramp from 0 to 3.3 V in 1 us with en high, at
+       ss_3v0_m40, vdd_ok rose at 2.51 V against the rising threshold of
+       2.79 V. A 1 us ramp to 2.636 V, under the falling threshold, gave
+       a 0.58 us pulse on vdd_ok. xc_lead, which makes up for the
+       comparator's delay on a falling vdd, lifts tap as much on a
+       rising one.
+     - misleads, no row breaks
+     - None in this release. The datasheet states that the thresholds
+       hold for slow ramps and what a 1 us ramp does. The first wake
+       with en already high on a 1 us ramp at ss_3v0_m40 gave ready
+       3.85 us after en with vout at 1.198 V and no overshoot. A lead
+       that acts on falls alone is left open.
+     - rows vdd_good_rise and vdd_good_fall at 20 mV/us; the fast ramps
+       were run in the review only.
+
+The review found the following sound, on the circuits before the lead
+capacitor. The detector held vdd_ok high through in-range vdd steps of
+10 ns, 30 mV of ripple at 1 and 10 MHz inside its hysteresis, en toggled
+low for 60 to 400 ns, and a dip to 24 mV above its falling threshold at
+ss_wcs_3v0_85 with 5 mA, where vout stayed within 1.174 to 1.219 V.
+Enabled 20 and 30 mV under the rising threshold it gave no pulse on
+vdd_ok, at ss_3v0_m40 and ss_wcs_3v0_85. dc_out with 20 samples at
+ss_wcs_3v0_85 kept both boost mirror inputs at 0.142 V or less at rest.
+Two observations were not counted as faults. The rising threshold's
+sigma at ss_3v0_m40 grew from 10.9 mV (9 samples of the detector before
+the change) to 32.9 mV (row vdd_good_rise_mismatch), which still holds
+its limit, and the cause was not traced. The wake at ss_3v0_m40 still
+fell from 0.675 to 0.629 V before its approach (S7). With the lead
+capacitor of B2 the fall is from 0.740 to 0.650 V (``make sim
+CORNER=ss_3v0_m40``), and it is left to the fast-wake work, which
+replaces the soft start. Not run in the
+review: boost_loop with mismatch or at the crossings,
+load_step with mismatch at the other crossings, psrr and ipd with
+mismatch, the detector's fast ramps at other corners, and a load step
+during the wake.

@@ -319,8 +319,8 @@ names a corner outside the locked three.
     ninth of the first gain, 11.7 dB at a third and 14.5 dB at half. The
     boost's small-signal loop is therefore lightly damped at any gain that
     still helps an edge. The row boost_peaking stays open in the list of
-    pending rows, with the figures of the sign-off run in section 1.5 of
-    the design review.
+    pending rows, and its figures from the sign-off run are in the
+    README's results table.
 
 21. **Slow start of the vdd-good detector on rppd.** The detector's
     divider was moved from rhigh to rppd at about 1.15 MOhm (3 uA), with
@@ -351,3 +351,17 @@ names a corner outside the locked three.
     3 us, and ten samples at ss_3v0_m40 converged without the fallback,
     2.486 to 2.536 us against 2.480 to 2.533 us before (``signoff sim
     signoff/regulator.toml wake``, extracted core).
+
+23. **Gain margin at fast MOS, -40 C, 5 mA.** After the divider went to
+    80 kOhm and the boost to half gain, the loop bench at ff_3v6_m40 and
+    5 mA gave 9.92 dB of gain margin against loop_gm's 10 dB, a crossing
+    corner that CI does not run (design review, B2). The divider's
+    20 kOhm at fb and the amplifier's input capacitance put a pole near
+    the 40 MHz phase crossing. A 98 fF cap_cmim from vout to fb (xcff)
+    adds a zero near that pole, so fb follows vout there. In ``signoff sim review/crossings.toml loop``
+    at that corner, 25, 50, 98 and 182 fF gave 11.0, 11.9, 12.6 and
+    12.1 dB, and 98 fF was kept. ``make corners`` holds loop_gm at every
+    crossing. With the lead, the fall of vout in the wake at ss_3v0_m40,
+    where the boost resists the ramp, grew from 47 to 90 mV (``make sim
+    CORNER=ss_3v0_m40``). Its cause was not traced, and no row judges
+    that fall yet.

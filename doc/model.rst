@@ -115,17 +115,16 @@ the committed parameter files. The wake is at 1 mA, and the rejection is at
 ==========  ==========  ===============  =====  ===============  ====================
 Corner      Model wake  Transistor wake  Error  Model rejection  Transistor rejection
 ==========  ==========  ===============  =====  ===============  ====================
-tt_3v3_27   2.295 us    2.280 us         0.7%   72.2 dB          71.9 dB
-ss_3v0_m40  2.690 us    2.737 us         1.7%   71.1 dB          71.1 dB
-ff_3v6_85   2.051 us    2.053 us         0.1%   71.8 dB          71.8 dB
-ss_3v0_85   2.341 us    2.339 us         0.1%   70.9 dB          70.8 dB
+tt_3v3_27   2.257 us    2.274 us         0.7%   73.0 dB          72.8 dB
+ss_3v0_m40  2.499 us    2.507 us         0.3%   72.0 dB          72.0 dB
+ff_3v6_85   2.053 us    2.071 us         0.9%   72.5 dB          72.5 dB
+ss_3v0_85   2.275 us    2.300 us         1.1%   71.7 dB          71.6 dB
 ==========  ==========  ===============  =====  ===============  ====================
 
 The same figures at the three sign-off corners come out of
 ``signoff run signoff/regulator.toml``, whose row model_wake holds them.
 
-The remaining error at ss_3v0_m40 is at release. In the regulator fb leaves
-0 V about 60 ns later than in the block simulation, where the amplifier has
-run for 1 us before pass_en. With amp_en 400 ns ahead of pass_en, as in the
-sequence at 20 MHz, the block is still about 45 ns early, so the amplifier's
-start does not explain it alone.
+The model's wake is 8 to 25 ns shorter than the transistors' at the four
+corners. In an earlier parameter set, the error at ss_3v0_m40 came from the
+release, where fb left 0 V about 60 ns later in the regulator than in the
+block simulation. Where the difference arises in this set was not traced.
