@@ -51,8 +51,8 @@ cload   vout   0  10p
 * The step limit is 0.5 ns because the overshoot at pass release still moved
 * by 80 mV from a 2 ns to a 0.25 ns step; 0.5 ns and 0.25 ns agree within 5 mV.
 
-* Every node gets 1 TOhm to ground, because the disabled blocks leave nodes
-* with no DC path and the operating point then fails in some samples.
+* Every node gets 1 TOhm to ground, because with the blocks disabled the
+* operating point failed in some samples and under the soft-start fault.
 .option rshunt=1e12
 
 .control

@@ -19,8 +19,9 @@ xrt2    rt      fb       vss       rppd w=1u l=76u                  $ 15 uA: the
 xrb1    fb      rb       vss       rppd w=1u l=76u
 xrb2    rb      vss      vss       rppd w=1u l=76u
 
-* A lead across the top half keeps fb from lagging vout near the 40 MHz
-* phase crossing, where the divider's 20 kOhm meets the amplifier's input.
+* A feed-forward capacitor across the top half keeps fb from lagging vout
+* near the 40 MHz phase crossing, where the divider's 20 kOhm meets the
+* amplifier's input.
 xcff    vout    fb       cap_cmim w=8u l=8u                        $ 98 fF, 2.7 dB more gain margin at 5 mA, ff-cold
 
 * gate damping, 8.4 kOhm + 1.25 pF to vdd

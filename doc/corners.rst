@@ -115,7 +115,7 @@ that the design does not reach.
 
 Every other row is met at every corner. The closest margins are loop_pm
 at ff_3v6_85 with no load (59.7 degrees), loop_gm at ff_3v6_m40 and 5 mA
-(12.6 dB, after the lead capacitor of failure note 23), and ea_gain at
+(12.6 dB, after the feed-forward capacitor of failure note 23), and ea_gain at
 ss_3v0_85 (74.7 dB), where the 5 mA gate sits lowest. vdd_good_start is
 slowest at ss_bcs_3v0_m40 (55 ns), where cap_cmim is at its largest. The
 mismatch rows are run by ``signoff run`` at the corners they name and not

@@ -98,7 +98,7 @@ check them.
   sequencer in OFF below its rising threshold. On a 10 us vdd ramp at
   ss_3v0_m40 with en already high, ready rose at about 14 us with no
   overshoot (design review, section 1.4, on the first detector). The
-  detector's capacitive lead, which speeds it on a falling
+  detector's coupling capacitor xc_lead, which speeds it on a falling
   vdd, also lifts it on a rising one. On a 1 us ramp from 0 to 3.3 V
   vdd_ok rose at 2.51 V, and a 1 us ramp to 2.64 V gave a 0.58 us pulse
   on vdd_ok. The first wake on that 1 us ramp still gave ready 3.85 us
@@ -139,22 +139,19 @@ layout, which every bench that holds the amplifier simulates.
 
 .. include:: characteristics.rst
 
-The specification sets the quiescent current at the typical corner. It
-is also held with mismatch there (row iq_mismatch) and spreads over the
-corners as the next table shows. The locked corners' figures come from
-``make corners``, and the spread from the sign-off run, all with the core
-extracted.
+The specification sets the quiescent current at the typical corner, and
+the table above gives it there with its mismatch spread (rows iq and
+iq_mismatch). Over the corners it spreads as the next table shows, from
+``make corners`` on commit 83d5828, with the sigma from the sign-off
+run, both with the core extracted.
 
 =========================================  ===========
 Quiescent current, no load                 Figure
 =========================================  ===========
-tt_3v3_27                                  103.8 uA
 ss_3v0_m40                                 81.5 uA
 ff_3v6_85                                  133.9 uA
 Over the thirteen review corners           81.5 to 133.9 uA
-tt_3v3_27, 20 mismatch samples, mean       103.7 uA
-tt_3v3_27, 20 mismatch samples, sigma      1.53 uA
-tt_3v3_27, mean + 3 sigma                  108.3 uA
+tt_3v3_27, sigma of 20 mismatch samples    1.53 uA
 =========================================  ===========
 
 The supply and load sweeps of ``make sweeps`` (doc/sweeps, transistors,
@@ -223,8 +220,8 @@ before ready. The wake curve below is the plot that
 ``make sim CORNER=ss_3v0_m40`` draws (transistors with the sequencer in
 d_cosim, core extracted), committed as doc/img/wake.png. vout is not
 monotonic near 0.7 V. There the load-edge boost resists the soft start's
-ramp, and vout falls back from 0.740 to 0.650 V at 1.75 us (design
-review, S7). It is not repaired in this release.
+ramp, and vout falls back from 0.740 to 0.650 V at 1.75 us (the same
+``make sim`` run, design review S7). It is not repaired in this release.
 
 .. image:: img/wake.png
 

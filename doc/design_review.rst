@@ -370,7 +370,9 @@ it.
 The second landing (ea_core drawn and extracted, the model, the logic
 bench, the load-edge boost and the vdd-good detector) was read and run
 again with mismatch and at the crossing corners. It reported the seven
-faults S1 to S7 below. A reading of the plan's changes for them added P3
+faults S1 to S7 below. Their failing-case figures come from that
+review's runs, which simulated the extracted ea_core with the other
+blocks from their schematics. A reading of the plan's changes for them added P3
 to P5. The rows named in the test column are judged by ``signoff run
 signoff/regulator.toml``, and their figures are in the README's results
 table and the datasheet.
@@ -486,7 +488,9 @@ reviewed against the specification and the plan by working concrete
 cases at the worst corners, with mismatch, in copies of the bench decks
 and in decks of the review's own. The review reported the five faults
 below. The figures in the failing-case column are those of the review's
-runs, on the circuits before the fixes in the table.
+runs, on the circuits before the fixes in the table, with ea_core
+extracted and the other blocks from their schematics. The detector and
+mirror cases simulate those blocks alone, from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -516,10 +520,11 @@ runs, on the circuits before the fixes in the table.
        10 dB, and 9.78 to 10.03 dB over 6 samples. The 80 kOhm divider
        took 0.36 dB and the reworked boost 0.17 dB.
      - breaks a project row at a crossing corner
-     - A 98 fF lead capacitor from vout to fb (xcff) keeps fb from
+     - A 98 fF feed-forward capacitor from vout to fb (xcff) keeps fb from
        lagging vout near the 40 MHz phase crossing. In the loop bench at
        ff_3v6_m40 and 5 mA, 25, 50, 98 and 182 fF gave 11.0, 11.9, 12.6
-       and 12.1 dB (``signoff sim review/crossings.toml loop``).
+       and 12.1 dB (``signoff sim review/crossings.toml loop``, core
+       extracted).
      - rows loop_pm and loop_gm at every corner and at the crossings
        (``make corners``).
    * - B3
@@ -558,13 +563,13 @@ runs, on the circuits before the fixes in the table.
      - None in this release. The datasheet states that the thresholds
        hold for slow ramps and what a 1 us ramp does. The first wake
        with en already high on a 1 us ramp at ss_3v0_m40 gave ready
-       3.85 us after en with vout at 1.198 V and no overshoot. A lead
-       that acts on falls alone is left open.
+       3.85 us after en with vout at 1.198 V and no overshoot. A coupling
+       that acts on falls alone is left to later work.
      - rows vdd_good_rise and vdd_good_fall at 20 mV/us; the fast ramps
        were run in the review only.
 
-The review found the following sound, on the circuits before the lead
-capacitor. The detector held vdd_ok high through in-range vdd steps of
+The review found the following sound, on the circuits before the
+feed-forward capacitor. The detector held vdd_ok high through in-range vdd steps of
 10 ns, 30 mV of ripple at 1 and 10 MHz inside its hysteresis, en toggled
 low for 60 to 400 ns, and a dip to 24 mV above its falling threshold at
 ss_wcs_3v0_85 with 5 mA, where vout stayed within 1.174 to 1.219 V.
@@ -575,9 +580,9 @@ Two observations were not counted as faults. The rising threshold's
 sigma at ss_3v0_m40 grew from 10.9 mV (9 samples of the detector before
 the change) to 32.9 mV (row vdd_good_rise_mismatch), which still holds
 its limit, and the cause was not traced. The wake at ss_3v0_m40 still
-fell from 0.675 to 0.629 V before its approach (S7). With the lead
+fell from 0.675 to 0.629 V before its approach (S7). With the feed-forward
 capacitor of B2 the fall is from 0.740 to 0.650 V (``make sim
-CORNER=ss_3v0_m40``), and it is left to the fast-wake work, which
+CORNER=ss_3v0_m40``, core extracted), and it is left to the fast-wake work, which
 replaces the soft start. Not run in the
 review: boost_loop with mismatch or at the crossings,
 load_step with mismatch at the other crossings, psrr and ipd with

@@ -358,10 +358,11 @@ names a corner outside the locked three.
     corner that CI does not run (design review, B2). The divider's
     20 kOhm at fb and the amplifier's input capacitance put a pole near
     the 40 MHz phase crossing. A 98 fF cap_cmim from vout to fb (xcff)
-    adds a zero near that pole, so fb follows vout there. In ``signoff sim review/crossings.toml loop``
-    at that corner, 25, 50, 98 and 182 fF gave 11.0, 11.9, 12.6 and
-    12.1 dB, and 98 fF was kept. ``make corners`` holds loop_gm at every
-    crossing. With the lead, the fall of vout in the wake at ss_3v0_m40,
-    where the boost resists the ramp, grew from 47 to 90 mV (``make sim
-    CORNER=ss_3v0_m40``). Its cause was not traced, and no row judges
-    that fall yet.
+    adds a zero near that pole, so fb follows vout there. In ``signoff
+    sim review/crossings.toml loop`` at that corner (core extracted), 25,
+    50, 98 and 182 fF gave 11.0, 11.9, 12.6 and 12.1 dB, and 98 fF was
+    kept. ``make corners`` holds loop_gm at every crossing. With xcff,
+    the fall of vout in the wake at ss_3v0_m40, where the boost resists
+    the ramp, grew from 47 to 90 mV (``make sim CORNER=ss_3v0_m40``, core
+    extracted). Its cause was not traced, and no row judges that fall
+    yet.
