@@ -166,7 +166,7 @@ except through `make test` and `signoff run`.
 The times are wall-clock times on 8 cores after `make layout`, which
 every target that simulates the regulator runs first. `make corners` and
 `make signoff` were timed while other simulations shared the cores, so
-alone they take less. `bash .ci/run` took 19 min 50 s on a clean clone with an empty HOME.
+alone they take less. `bash .ci/run` took 21 min 1 s on a clean clone of commit 81e40d3 with an empty HOME.
 
 The error amplifier core is drawn by `layout/ea_core.py`, a KLayout script
 that places the kit's SG13_dev cells and wires them. `make layout` writes
