@@ -24,8 +24,8 @@ creg0  vreg0 0 10p
 creg5  vreg5 0 10p
 
 * amplifiers under test, each with its own reference
-xref0  vdd 0 vdd 0 iref0 vdd ref_beta
-xref5  vdd 0 vdd 0 iref5 vdd ref_beta
+xref0  vdd 0 vdd 0 iref0 vdd vdd ref_beta
+xref5  vdd 0 vdd 0 iref5 vdd vdd ref_beta
 xea0   vdd_ea0 0 iref0 vdd 0 vref inn0 out0 comp0 ea_core
 xea5   vdd 0 iref5 vdd 0 vref inn5 out5 comp5 ea_core
 cout0  out0 0 5p

@@ -18,11 +18,12 @@ ven_step     en_step         0  pulse(0 {dvdd} 1u 1n 1n 8u 12u)
 
 xbuf_step    en_buf_step en_step dvdd_step 0  sg13g2_buf_2
 xshift_step  dvdd_step vdd_shift_step 0 en_buf_step bias_en_step bias_en_b_step  level_up
-xref_step    vdd_step 0 bias_en_step bias_en_b_step iref_step vdd_step ref_beta
+xref_step    vdd_step 0 bias_en_step bias_en_b_step iref_step vdd_step iramp_step ref_beta
 
-* next stage's input diode and the wire to it
+* next stages' input diodes and the wire to them
 xdiode_step  iref_step iref_step load_step load_step  sg13_hv_pmos w=4u l=2u ng=1
 xw_step      iref_step 0  cparasitic c=20f
+xramp_step   iramp_step iramp_step vdd_step vdd_step  sg13_hv_pmos w=2u l=1u ng=1
 
 * ---------------------------------------------------------------------------
 * Ramp case: vdd ramps 0 to vdd in 10 us, bias_en high throughout
@@ -36,10 +37,11 @@ ven_ramp     en_ramp         0  {dvdd}
 
 xbuf_ramp    en_buf_ramp en_ramp dvdd_ramp 0  sg13g2_buf_2
 xshift_ramp  dvdd_ramp vdd_shift_ramp 0 en_buf_ramp bias_en_ramp bias_en_b_ramp  level_up
-xref_ramp    vdd_ramp 0 bias_en_ramp bias_en_b_ramp iref_ramp vdd_ramp ref_beta
+xref_ramp    vdd_ramp 0 bias_en_ramp bias_en_b_ramp iref_ramp vdd_ramp iramp_ramp ref_beta
 
 xdiode_ramp  iref_ramp iref_ramp load_ramp load_ramp  sg13_hv_pmos w=4u l=2u ng=1
 xw_ramp      iref_ramp 0  cparasitic c=20f
+xramp_ramp   iramp_ramp iramp_ramp vdd_ramp vdd_ramp  sg13_hv_pmos w=2u l=1u ng=1
 
 * ---------------------------------------------------------------------------
 * Run and figures

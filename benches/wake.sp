@@ -59,7 +59,7 @@ cload   vout   0  10p
 set wr_singlescale
 set wr_vecnames
 save v(dvdd) v(en) v(ready) v(vout) v(xtop.bias_en) v(xtop.amp_en) v(xtop.pass_en)
-tran 0.5n 5.2u 0 0.5n
+tran 0.5n 2.5u 0 0.5n
 
 wrdata wake.txt v(en) v(ready) v(vout) v(xtop.bias_en) v(xtop.amp_en) v(xtop.pass_en)
 

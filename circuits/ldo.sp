@@ -13,10 +13,10 @@ xls_amp  dvdd vdd vss amp_in  amp_en  amp_en_b  level_up
 xls_pass dvdd vdd vss pass_in pass_en pass_en_b level_up
 
 * reference, soft start, amplifier, pass stage
-xref  vdd vss bias_en bias_en_b iref ibst ref_beta
-xss   vdd vss vref pass_en pass_en_b vref_ss soft_start
+xref  vdd vss bias_en bias_en_b iref ibst iramp ref_beta
+xss   vdd vss vref iramp comp vout bias_en bias_en_b pass_en pass_en_b vref_ss ramp soft_start
 xea   vdd vss iref amp_en amp_en_b vref_ss inn gate comp ea_core
-xpass vdd vss gate comp fb vout pass_en pass_en_b vref_ss ibst pass_stage
+xpass vdd vss gate comp fb vout bias_en bias_en_b pass_en pass_en_b vref_ss ibst ramp pass_stage
 
 * vdd-good detector, back to dvdd
 xgood vdd vss vref en_vdd en_vdd_b ok_vdd vdd_good
@@ -30,5 +30,7 @@ xw4 inn  vss cparasitic c=10f
 xw5 vref_ss vss cparasitic c=10f
 xw6 ibst vss cparasitic c=20f
 xw7 ok_vdd vss cparasitic c=5f
+xw8 iramp vss cparasitic c=10f
+xw9 ramp vss cparasitic c=10f
 
 .ends ldo

@@ -4,7 +4,7 @@
 * Cc runs from vout into the amplifier's folding node (comp), not to the
 * gate, so the gate carries no capacitor to vout and follows vdd.
 
-.subckt pass_stage vdd vss gate comp fb vout pass_en pass_en_b vref_ss ibst
+.subckt pass_stage vdd vss gate comp fb vout bias_en bias_en_b pass_en pass_en_b vref_ss ibst ramp
 
 * pass device
 xpass   vout    gate     vdd  vdd  sg13_hv_pmos w=100u l=0.5u ng=10 $ 5 mA at Vsg 2.1 V ss, 3.0 V, 85 C; 15 uA at Vsg 0.5 V ff-hot
@@ -56,7 +56,7 @@ xco4    vout    vss      cap_cmim w=91u l=91u
 * MOS, -40 C the 27:1 gain rang at about 30 MHz between 1.18 and 1.29 V.
 
 xbias_in     ibst      ibst      vdd          vdd  sg13_hv_pmos w=4u l=8u ng=1     $ 1 uA from ref_beta, L=8u for matching
-xenable      supply    pass_en_b vdd          vdd  sg13_hv_pmos w=2u l=0.4u ng=1   $ switch only, the boost is off with the pass device
+xenable      supply    bias_en_b vdd          vdd  sg13_hv_pmos w=2u l=0.4u ng=1   $ switch only
 xtail        tail      ibst      supply       vdd  sg13_hv_pmos w=8u l=8u ng=2     $ 2 uA tail, two units of xbias_in
 xsink_bias   sink_ref  ibst      supply       vdd  sg13_hv_pmos w=4u l=8u ng=1     $ 1 uA into xsink_ref
 xsink_ref    sink_ref  sink_ref  vss          vss  sg13_hv_nmos w=8u l=8u ng=8     $ eight 1 um units, long for ratio at low Vds and under mismatch
@@ -65,6 +65,7 @@ xpair_ref    up_in     vref_ss   tail         vdd  sg13_hv_pmos w=8u l=2u ng=1  
 xsink_down   down_in   sink_ref  vss          vss  sg13_hv_nmos w=9u l=8u ng=9     $ nine units, hold down_in low until the side carries 1.125 uA
 xsink_up     up_in     sink_ref  vss          vss  sg13_hv_nmos w=9u l=8u ng=9     $ matches xsink_down
 xcopy_bias   fb_copy   fb        vss               rppd w=0.5u l=442u              $ 230 kOhm, keeps fb_copy at fb at DC
+xcopy_hold   fb_copy   ramp      fb           vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ smallest switch, its charge lands on fb
 xcopy_cap    vout      fb_copy   cap_cmim w=18.3u l=18.3u                          $ 0.5 pF, passes vout steps faster than about 120 ns
 
 * load rise: pull the gate down
@@ -77,14 +78,19 @@ xup_copy     up_mirror up_in     vss          vss  sg13_hv_nmos w=1.5u l=0.45u n
 xup_mirror   up_mirror up_mirror vdd          vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1  $ smallest diode keeps up_mirror fast
 xup_out      gate      up_mirror vdd          vdd  sg13_hv_pmos w=1.25u l=0.4u ng=1 $ 2.5 times xup_mirror, drawn 12.5 times in all
 
-* boost holds while pass_en is low
-* supply and ibst are held too, because with the 8 um mirrors off they are
-* set by leakage alone and the power-down operating point does not converge.
+* boost holds
+* The mirror inputs are held until the ramp ends, so the boost never acts
+* on the wake. Its bias starts with bias_en, because sink_ref takes about
+* 0.7 us to charge at slow-cold on 1 uA. supply and ibst are held while
+* bias_en is low, because with the 8 um mirrors off they are set by leakage
+* alone and the power-down operating point does not converge.
 xhold_down   down_in   pass_en_b vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
 xhold_up     up_in     pass_en_b vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
+xramp_down   down_in   ramp      vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
+xramp_up     up_in     ramp      vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
 xhold_mirror up_mirror pass_en   vdd          vdd  sg13_hv_pmos w=0.3u l=0.4u ng=1  $ switch only
-xhold_supply supply    pass_en_b vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
-xhold_bias   ibst      pass_en   vdd          vdd  sg13_hv_pmos w=0.3u l=0.4u ng=1  $ takes ref_beta's 1 uA until release
+xhold_supply supply    bias_en_b vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only
+xhold_bias   ibst      bias_en   vdd          vdd  sg13_hv_pmos w=0.3u l=0.4u ng=1  $ switch only
 
 * wire loads
 xw1  gate      vss cparasitic c=15f

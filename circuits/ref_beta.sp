@@ -2,7 +2,7 @@
 * ref_beta.sp   beta-multiplier current reference, 10 uA
 * ---------------------------------------------------------------------------
 
-.subckt ref_beta vdd vss bias_en bias_en_b iref ibst
+.subckt ref_beta vdd vss bias_en bias_en_b iref ibst iramp
 
 * beta multiplier, K = 4
 xdiode_n   vbn   vbn        vss   vss  sg13_hv_nmos w=16u  l=5u   ng=5   $ gm/Id 9 at 5 uA, L=5u trades matching against start-up
@@ -14,6 +14,7 @@ xdiode_p   vbp   vbp        vdd   vdd  sg13_hv_pmos w=40u  l=5u   ng=5   $ match
 * output sinks
 xout       iref  vbn        vss   vss  sg13_hv_nmos w=32u  l=5u   ng=10  $ two units of xdiode_n, 1.5 %/V
 xout2      ibst  vbn        vss   vss  sg13_hv_nmos w=3.2u l=5u   ng=1   $ one finger of xdiode_n, 1 uA for the load-edge boost
+xout3      iramp vbn        vss   vss  sg13_hv_nmos w=9.6u l=5u   ng=3   $ three fingers, 3 uA for the soft start's ramp
 
 * start-up
 * arm is pulled low in power-down and holds there until the loop's own
@@ -39,5 +40,6 @@ xw_arm     arm   vss  cparasitic c=2f
 xw_kick    kick  vss  cparasitic c=1f
 xw_iref    iref  vss  cparasitic c=3f
 xw_ibst    ibst  vss  cparasitic c=3f
+xw_iramp   iramp vss  cparasitic c=3f
 
 .ends ref_beta

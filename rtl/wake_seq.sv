@@ -5,9 +5,8 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    parameter int BIAS_CYCLES    = 12,
-    parameter int AMP_CYCLES     = 8,
-    parameter int RELEASE_CYCLES = 36
+    parameter int HOLD_CYCLES    = 4,
+    parameter int RELEASE_CYCLES = 12
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -19,25 +18,26 @@ module wake_seq #(
     output logic ready
 );
 
-    // Thermometer codes, so each state bit is one enable straight from a flop
-    typedef enum logic [3:0] {
-        OFF     = 4'b0000,
-        BIAS    = 4'b0001,
-        AMP     = 4'b0011,
-        RELEASE = 4'b0111,
-        READY   = 4'b1111
+    typedef enum logic [2:0] {
+        OFF     = 3'b000,
+        HOLD    = 3'b001,
+        RELEASE = 3'b011,
+        READY   = 3'b111
     } state_t;
 
-    localparam int LONGEST     = (BIAS_CYCLES > AMP_CYCLES)
-                                 ? ((BIAS_CYCLES > RELEASE_CYCLES) ? BIAS_CYCLES : RELEASE_CYCLES)
-                                 : ((AMP_CYCLES > RELEASE_CYCLES) ? AMP_CYCLES : RELEASE_CYCLES);
+    localparam int LONGEST     = (HOLD_CYCLES > RELEASE_CYCLES) ? HOLD_CYCLES : RELEASE_CYCLES;
     localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
 
     typedef logic [COUNT_WIDTH-1:0] count_t;
 
+    // The reference and the amplifier start from en itself, without waiting
+    // for the synchroniser, because their start is the longest analog step.
+    assign bias_en = rst_n & en;
+    assign amp_en  = bias_en;
+
     // en low clears everything without a clock, so power-down works with clk stopped.
-    // vdd_ok low (vdd below range) clears the same way, so a supply dip restarts
-    // the whole sequence, soft start included, once vdd is back.
+    // vdd_ok low (vdd below range) clears the counted steps the same way, so a
+    // supply dip runs the release again, soft start included, once vdd is back.
     logic clear_n;
     assign clear_n = rst_n & en & vdd_ok;
 
@@ -66,18 +66,12 @@ module wake_seq #(
             OFF: begin
                 count_next = count;
                 if (en_sync) begin
-                    state_next = BIAS;
-                    count_next = count_t'(BIAS_CYCLES - 1);
+                    state_next = HOLD;
+                    count_next = count_t'(HOLD_CYCLES - 1);
                 end
             end
 
-            BIAS:
-                if (count == '0) begin
-                    state_next = AMP;
-                    count_next = count_t'(AMP_CYCLES - 1);
-                end
-
-            AMP:
+            HOLD:
                 if (count == '0) begin
                     state_next = RELEASE;
                     count_next = count_t'(RELEASE_CYCLES - 1);
@@ -109,7 +103,7 @@ module wake_seq #(
         end
     end
 
-    // Enables
-    assign {ready, pass_en, amp_en, bias_en} = state;
+    assign ready   = state[2];
+    assign pass_en = state[1];
 
 endmodule

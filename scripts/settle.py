@@ -12,6 +12,7 @@ import sys
 import numpy as np
 
 BAND         = 0.01
+RISE_START   = 0.1
 FINAL_WINDOW = 200e-9
 FILE_NAME    = "wake.txt"
 COLUMNS      = ("v(en)", "v(ready)", "v(vout)")
@@ -121,8 +122,19 @@ def settle(wave):
         "t_wake_us":    (t_settle - t_en) * 1e6,
         "vout_ready_v": value_at(time, vout, t_ready),
         "overshoot_mv": overshoot * 1e3,
+        "rise_dip_mv":  rise_dip(time, vout, final, t_en) * 1e3,
         "vout_final_v": final,
     }
+
+
+def rise_dip(time, vout, final, t_en):
+    """Largest fall of vout below its running peak, from its first rise
+    through RISE_START of final to the end of the run."""
+    rising = np.flatnonzero((time > t_en) & (vout >= RISE_START * final))
+    if rising.size == 0:
+        raise SettleError(f"vout never rises through {RISE_START:.0%} of its final value")
+    rise = vout[rising[0]:]
+    return float(np.max(np.maximum.accumulate(rise) - rise))
 
 
 def main(argv):

@@ -7,6 +7,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,6 +48,7 @@ def test_exponential_settling(name, t_ready):
     assert result["vout_final_v"] == pytest.approx(1.2, rel=1e-6)
     assert result["vout_ready_v"] == pytest.approx(exponential(t_ready), rel=1e-3)
     assert abs(result["overshoot_mv"]) < 0.01
+    assert result["rise_dip_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_ready_before_and_after_settling_differ():
@@ -62,13 +64,27 @@ def test_overshoot_settles_from_above():
     assert result["t_wake_us"] == pytest.approx((1.54e-6 - T_EN) * 1e6, abs=1e-3)
     assert result["overshoot_mv"] == pytest.approx(60.0, abs=0.1)
     assert result["vout_ready_v"] == pytest.approx(1.2, abs=1e-6)
+    assert result["rise_dip_mv"] == pytest.approx(60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("name", ["dips_small_first.txt", "dips_large_first.txt"])
+def test_rise_dip_takes_the_larger_fall(name):
+    # dips of 10 and 30 mV on the flat top, in either order
+    result = measure(name)
+    assert result["rise_dip_mv"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_rise_dip_needs_a_rise():
+    time = np.arange(10) * 1e-9
+    with pytest.raises(SettleError, match="never rises"):
+        settle.rise_dip(time, np.full(10, 0.05), 1.2, 0.0)
 
 
 def test_main_prints_figures(tmp_path, capsys):
     shutil.copy(CASES / "exponential_ready_late.txt", tmp_path / settle.FILE_NAME)
     assert settle.main(["settle.py", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"t_wake_us", "vout_ready_v", "overshoot_mv", "vout_final_v"}
+    assert set(printed) == {"t_wake_us", "vout_ready_v", "overshoot_mv", "rise_dip_mv", "vout_final_v"}
     assert float(printed["t_wake_us"]) == pytest.approx(1.711, abs=2e-3)
 
 

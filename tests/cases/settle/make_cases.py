@@ -35,6 +35,15 @@ def overshoot(time):
     return np.where(time > START, shape, 0.0)
 
 
+def dips(time, first, second):
+    """Ramp to 1.2 V from 1.0 to 1.6 us, then two V-shaped dips of 'first' and
+    'second' volts at 1.8 and 2.2 us, each 40 ns down and 40 ns back."""
+    ramp = np.clip((time - START) / 0.6e-6, 0.0, 1.0) * HIGH
+    for depth, centre in ((first, 1.8e-6), (second, 2.2e-6)):
+        ramp = ramp - depth * np.clip(1 - np.abs(time - centre) / 40e-9, 0.0, 1.0)
+    return ramp
+
+
 def ringing(time):
     ripple = RIPPLE * np.sin(2 * np.pi * (time - START) / PERIOD)
     return np.where(time > START, exponential(time) - ripple, 0.0)
@@ -72,6 +81,8 @@ def cases():
         "exponential_ready_late.txt":  text(wrdata([time, en, ready_late, vout])),
         "exponential_ready_early.txt": text(wrdata([time, en, ready_early, vout])),
         "overshoot.txt":               text(wrdata([time, en, ready_settled, overshoot(time)])),
+        "dips_small_first.txt":        text(wrdata([time, en, ready_late, dips(time, 0.01, 0.03)])),
+        "dips_large_first.txt":        text(wrdata([time, en, ready_late, dips(time, 0.03, 0.01)])),
         "unsettled.txt":               text(wrdata([time, en, ready_late, ringing(time)])),
         "no_en_edge.txt":              text(wrdata([time, low, ready_late, vout])),
         "en_high_throughout.txt":      text(wrdata([time, low + HIGH, ready_late, vout])),
