@@ -123,7 +123,7 @@ model-check: rtl layout
 
 # the committed parameter files that the logic bench reads
 model-params: rtl layout
-	signoff sim $(REVIEW) model --corner $(shell echo $(MODEL_CORNERS) | tr ' ' ,) --out build/model-params -j 4
+	signoff sim $(REVIEW) model --corner $(shell echo $(MODEL_CORNERS) | tr ' ' ,) --out build/model-params -j 3
 	mkdir -p $(MODEL_CASES)
 	for corner in $(MODEL_CORNERS); do \
 	  cp build/model-params/spec/model/$$corner/$$corner.params $(MODEL_CASES)/ || exit 1; \

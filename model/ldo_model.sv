@@ -28,10 +28,7 @@ module ldo_model (
     real load_reg_ohm;
     real line_gain;
     real ref_start_s;
-    real amp_start_s;
-    real gate_drop_v;
-    real gate_slew_v_per_s;
-    real soft_start_tau_s;
+    real ramp_s;
     real track_tau_s;
     real ok_start_s;
     real vdd_fall_v;
@@ -40,12 +37,11 @@ module ldo_model (
     real rejection_peak_hz;
     real rejection_q;
 
-    localparam int COUNT = 18;
+    localparam int COUNT = 15;
 
     string names [COUNT] = '{
         "vdd_v", "vref_v", "divider_ratio", "offset_v", "load_reg_ohm", "line_gain",
-        "ref_start_s", "amp_start_s", "gate_drop_v", "gate_slew_v_per_s",
-        "soft_start_tau_s", "track_tau_s", "ok_start_s", "vdd_fall_v", "vdd_rise_v",
+        "ref_start_s", "ramp_s", "track_tau_s", "ok_start_s", "vdd_fall_v", "vdd_rise_v",
         "rejection_zero_hz", "rejection_peak_hz", "rejection_q"
     };
 
@@ -110,22 +106,19 @@ module ldo_model (
         load_reg_ohm      = values[4];
         line_gain         = values[5];
         ref_start_s       = values[6];
-        amp_start_s       = values[7];
-        gate_drop_v       = values[8];
-        gate_slew_v_per_s = values[9];
-        soft_start_tau_s  = values[10];
-        track_tau_s       = values[11];
-        ok_start_s        = values[12];
-        vdd_fall_v        = values[13];
-        vdd_rise_v        = values[14];
-        rejection_zero_hz = values[15];
-        rejection_peak_hz = values[16];
-        rejection_q       = values[17];
+        ramp_s            = values[7];
+        track_tau_s       = values[8];
+        ok_start_s        = values[9];
+        vdd_fall_v        = values[10];
+        vdd_rise_v        = values[11];
+        rejection_zero_hz = values[12];
+        rejection_peak_hz = values[13];
+        rejection_q       = values[14];
 
-        if (divider_ratio <= 0.0 || gate_slew_v_per_s <= 0.0 || soft_start_tau_s <= 0.0 ||
-            track_tau_s <= 0.0 || ok_start_s <= 0.0 || rejection_zero_hz <= 0.0 ||
-            rejection_peak_hz <= 0.0 || rejection_q <= 0.0)
-            $fatal(1, "ldo_model: %s: a ratio, slew, time constant or frequency is not positive", path);
+        if (divider_ratio <= 0.0 || ref_start_s < 0.0 || ramp_s <= 0.0 || track_tau_s <= 0.0 ||
+            ok_start_s <= 0.0 || rejection_zero_hz <= 0.0 || rejection_peak_hz <= 0.0 ||
+            rejection_q <= 0.0)
+            $fatal(1, "ldo_model: %s: a ratio, time or frequency is not positive", path);
         if (vdd_fall_v <= 0.0 || vdd_rise_v <= vdd_fall_v)
             $fatal(1, "ldo_model: %s: vdd_fall_v must be positive and below vdd_rise_v", path);
     endtask
@@ -202,25 +195,21 @@ module ldo_model (
     // -----------------------------------------------------------------------
 
     real t_bias;
-    real t_amp;
     real t_pass;
 
     always @(posedge bias_en) t_bias = $realtime * 1e-9;
-    always @(posedge amp_en)  t_amp  = $realtime * 1e-9;
     always @(posedge pass_en) t_pass = $realtime * 1e-9;
 
     // -----------------------------------------------------------------------
     // Wake and regulation
     // -----------------------------------------------------------------------
-    // The gate slews only once the reference and the amplifier have started,
-    // and vout stays at 0 V until the gate reaches its drive at 1 mA. vout
-    // then follows the soft start through a lag of track_tau_s, which was
-    // taken with the load-edge boost biased, because the boost resists the
-    // ramp and slows the wake most at slow-cold.
+    // The soft start ramps vref_ss linearly from pass_en, or from the
+    // reference's start if that comes later, and reaches vref after ramp_s.
+    // vout follows 2 x vref_ss through a first-order lag of track_tau_s.
 
     real now;
-    real t_drive;
-    real t_on;
+    real t_ramp;
+    real ramp;
     real target;
 
     initial vout = 0.0;
@@ -231,19 +220,18 @@ module ldo_model (
         if (!(bias_en && amp_en && pass_en)) begin
             vout = 0.0;
         end else begin
-            t_drive = t_pass;
-            if (t_amp + amp_start_s > t_drive)
-                t_drive = t_amp + amp_start_s;
-            if (t_bias + ref_start_s > t_drive)
-                t_drive = t_bias + ref_start_s;
-            t_on = t_drive + gate_drop_v / gate_slew_v_per_s;
+            t_ramp = t_pass;
+            if (t_bias + ref_start_s > t_ramp)
+                t_ramp = t_bias + ref_start_s;
 
-            if (now < t_on) begin
-                vout = 0.0;
-            end else begin
-                target = static_vout(vdd, iload) * (1.0 - $exp(-(now - t_pass) / soft_start_tau_s));
-                vout   = target + (vout - target) * $exp(-STEP_NS * 1e-9 / track_tau_s);
-            end
+            ramp = (now - t_ramp) / ramp_s;
+            if (ramp < 0.0)
+                ramp = 0.0;
+            else if (ramp > 1.0)
+                ramp = 1.0;
+
+            target = static_vout(vdd, iload) * ramp;
+            vout   = target + (vout - target) * $exp(-STEP_NS * 1e-9 / track_tau_s);
         end
     end
 

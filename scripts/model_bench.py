@@ -34,14 +34,14 @@ LOAD_STEP_A   = 5e-3
 WAKE_LOAD_A   = 1e-3
 LOW_PHASE_DEG = 10.0
 
-BLOCK_FIGURES    = ("gate_drop_v", "track_tau_s", "ref_start_s", "gate_slew_v_per_s",
-                    "amp_start_s", "soft_start_tau_s")
+BAND = 0.01
+
+BLOCK_FIGURES    = ("ref_start_s", "ramp_s", "release_settle_s")
 DETECTOR_FIGURES = ("ok_start_s", "vdd_fall_v", "vdd_rise_v", "ok_before_v")
 STATIC_FIGURES   = ("vdd_v", "vref_v", "divider_ratio", "vout0_v", "vout5_v", "psrr_10k_db")
 
 PARAMETERS = ("vdd_v", "vref_v", "divider_ratio", "offset_v", "load_reg_ohm", "line_gain",
-              "ref_start_s", "amp_start_s", "gate_drop_v", "gate_slew_v_per_s",
-              "soft_start_tau_s", "track_tau_s", "ok_start_s", "vdd_fall_v", "vdd_rise_v",
+              "ref_start_s", "ramp_s", "track_tau_s", "ok_start_s", "vdd_fall_v", "vdd_rise_v",
               "rejection_zero_hz", "rejection_peak_hz", "rejection_q")
 
 
@@ -161,6 +161,33 @@ def rejection_fit(frequency, response):
 # Parameters
 # ---------------------------------------------------------------------------
 
+def lagged_ramp_error(time_s, ramp_s, tau_s):
+    """Shortfall, as a share of the final value, of a first-order lag of tau_s
+    behind a linear ramp from 0 to 1 over ramp_s, time_s after the ramp starts."""
+    if time_s <= ramp_s:
+        return 1.0 - (time_s - tau_s * (1.0 - math.exp(-time_s / tau_s))) / ramp_s
+    return tau_s / ramp_s * (1.0 - math.exp(-ramp_s / tau_s)) * math.exp(-(time_s - ramp_s) / tau_s)
+
+
+def track_lag(ramp_s, settle_s):
+    """Lag whose ramp comes within BAND of its final value settle_s after the
+    ramp starts. The shortfall at a given time rises with the lag, so the lag
+    is found by bisection between a thousandth and ten times the ramp."""
+    if not (math.isfinite(ramp_s) and math.isfinite(settle_s)) or ramp_s <= 0:
+        raise ModelError(f"ramp of {ramp_s} s and settling at {settle_s} s are not usable")
+    low, high = 1e-3 * ramp_s, 10.0 * ramp_s
+    if not lagged_ramp_error(settle_s, ramp_s, low) < BAND < lagged_ramp_error(settle_s, ramp_s, high):
+        raise ModelError(f"no lag of {low:.3g} to {high:.3g} s settles a {ramp_s:.3g} s ramp "
+                         f"within {BAND:.0%} at {settle_s:.3g} s")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if lagged_ramp_error(settle_s, ramp_s, middle) > BAND:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
 def detector_parameters(figures, vdd, dvdd):
     """Start and thresholds of the vdd-good detector, checked for sense."""
     if figures["ok_before_v"] >= dvdd / 2:
@@ -181,7 +208,9 @@ def model_parameters(static, blocks, detector, rejection):
         "divider_ratio": static["divider_ratio"],
         "offset_v":      static["vout0_v"] - vout_ideal,
         "load_reg_ohm":  (static["vout5_v"] - static["vout0_v"]) / LOAD_STEP_A,
-        **{name: blocks[name] for name in BLOCK_FIGURES},
+        "ref_start_s":   blocks["ref_start_s"],
+        "ramp_s":        blocks["ramp_s"],
+        "track_tau_s":   track_lag(blocks["ramp_s"], blocks["release_settle_s"]),
         **detector,
         **rejection,
     }

@@ -7,7 +7,7 @@
 module wake_tb;
 
     localparam real PERIOD_NS = 50.0;
-    localparam real END_NS    = 5200.0;
+    localparam real END_NS    = 2500.0;
 
     logic clk   = 1'b0;
     logic rst_n = 1'b1;
