@@ -37,10 +37,14 @@ xcan_off ncan     charge_b vss   vss  sg13_hv_nmos w=2u l=0.45u ng=1  $ switch o
 * Cout share: 2 (Cout + Cload)/Cramp, about 110 units for 60 pF
 xfill    fill     pbias    vdd   vdd  sg13_hv_pmos w=220u l=1u ng=22  $ 110 units in 22 fingers
 xfill_sw vout     ramp_b   fill  vdd  sg13_hv_pmos w=20u l=0.4u ng=2  $ switch only, 0.33 mA
+xfill_off fill    ramp     vdd   vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch only
 
 * ---------------------------------------------------------------------------
 * End of the ramp
 * ---------------------------------------------------------------------------
+* fill and tail are held while their sources are off, because a node left
+* between off devices stopped the operating point of the benches that hold
+* every enable high.
 * The reference side is 1.5 times wider, so the comparator trips 10 to 12 mV
 * under vref and its delay carries vref_ss the rest of the way.
 xtail    tail     pbias    vdd   vdd  sg13_hv_pmos w=4u l=1u ng=2     $ two units, 6 uA for a trip within about 5 ns
@@ -49,6 +53,7 @@ xin_ref  trip     vref     tail  tail sg13_hv_pmos w=3u l=1u ng=1     $ 1.5 time
 xcmp_d   cmp_d    cmp_d    vss   vss  sg13_hv_nmos w=1u l=2u ng=1
 xcmp_m   trip     cmp_d    vss   vss  sg13_hv_nmos w=1u l=2u ng=1
 xtrip_off trip    ramp_b   vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 $ switch only
+xtail_off tail    charge_b vss   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 $ switch only
 
 * done latch, cleared while pass_en is low
 xl1_p    done_b   done     vdd   vdd  sg13_hv_pmos w=0.5u l=2u ng=1   $ long, xset overrides it

@@ -19,17 +19,15 @@ PARAMS      = ROOT / "tests" / "cases" / "model"
 RESET_BENCH = ROOT / "benches" / "logic" / "wake_seq_reset_tb.sv"
 LOGIC_BENCH = ROOT / "benches" / "logic" / "wake_seq_tb.sv"
 
-# Clock range over which ready follows settling, checked at both ends. At
-# ss_3v0_m40, the slowest corner, the model keeps ready late enough up to
-# 24 MHz and the transistor wake (2.75 us at 20 MHz) up to about 23 MHz,
-# where vout is 0.98% below its final value at ready. The range stops at
-# 21 MHz, where the transistors are settled 0.16 us before ready.
+# Clock range of the datasheet, checked at both ends and at the nominal
+# clock. ready comes RELEASE_CYCLES (12) after pass_en, 0.57 us at 21 MHz,
+# while the transistor wake reaches 1% about 0.40 us after pass_en at
+# ss_3v0_m40 (0.75 us from en, pass_en 0.35 us after en at 20 MHz).
 CLK_MIN_MHZ = 10.0
 CLK_NOM_MHZ = 20.0
 CLK_MAX_MHZ = 21.0
 
 TYPICAL = "tt_3v3_27"
-SLOW    = ("ss_3v0_85", "ss_3v0_m40")
 
 TIME_OUT = 300
 FIGURE   = re.compile(r"^(\w+) = (-?\d+)$")
@@ -123,9 +121,17 @@ def corner_vdd(corner):
     return float(f"{match.group(1)}.{match.group(2)}")
 
 
-def logic_runs():
+def model_corners(folder):
+    """Corners whose parameter files are committed, the typical one among them."""
+    corners = sorted(path.stem for path in Path(folder).glob("*.params"))
+    if TYPICAL not in corners:
+        raise BenchError(f"{folder}: no {TYPICAL}.params among {len(corners)} parameter files")
+    return corners
+
+
+def logic_runs(corners):
     runs = [("all", CLK_NOM_MHZ, TYPICAL)]
-    for corner in (TYPICAL,) + SLOW:
+    for corner in corners:
         for clock in (CLK_MIN_MHZ, CLK_NOM_MHZ, CLK_MAX_MHZ):
             runs.append(("wake", clock, corner))
     return runs
@@ -136,7 +142,7 @@ def logic_bench(work, rtl):
     compile_bench("wake_seq_tb", [rtl, MODEL, LOGIC_BENCH], image)
 
     failures = 0
-    for tests, clock, corner in logic_runs():
+    for tests, clock, corner in logic_runs(model_corners(PARAMS)):
         params = PARAMS / f"{corner}.params"
         if not params.is_file():
             raise BenchError(f"{params}: no such file")

@@ -10,19 +10,24 @@ module wake_seq_tb;
     // Settings
     // -----------------------------------------------------------------------
 
-    localparam int  BIAS_CYCLES    = 12;
-    localparam int  AMP_CYCLES     = 8;
-    localparam int  RELEASE_CYCLES = 36;
+    localparam int  HOLD_CYCLES    = 4;
+    localparam int  RELEASE_CYCLES = 12;
     localparam real BAND           = 0.01;
     localparam real SAMPLE_NS      = 5.0;
-    localparam real SETTLE_NS      = 5000.0;
+    localparam real SETTLE_NS      = 2500.0;
     localparam int  REWAKE_CYCLES  = 4;
 
-    localparam logic [3:0] OFF     = 4'b0000;
-    localparam logic [3:0] BIAS    = 4'b0001;
-    localparam logic [3:0] AMP     = 4'b0011;
-    localparam logic [3:0] RELEASE = 4'b0111;
-    localparam logic [3:0] READY   = 4'b1111;
+    // Output codes (ready pass_en amp_en bias_en)
+    localparam logic [3:0] CODE_OFF     = 4'b0000;
+    localparam logic [3:0] CODE_BIASED  = 4'b0011;
+    localparam logic [3:0] CODE_RELEASE = 4'b0111;
+    localparam logic [3:0] CODE_READY   = 4'b1111;
+
+    // Sequencer states
+    localparam logic [2:0] OFF     = 3'b000;
+    localparam logic [2:0] HOLD    = 3'b001;
+    localparam logic [2:0] RELEASE = 3'b011;
+    localparam logic [2:0] READY   = 3'b111;
 
     real   clk_mhz = 20.0;
     real   vdd     = 3.3;
@@ -120,11 +125,22 @@ module wake_seq_tb;
     always @(negedge pass_en) fall_time[2] = $realtime;
     always @(negedge ready)   fall_time[3] = $realtime;
 
-    // Legal codes only, once the first reset has cleared the state
+    // Entry into HOLD, which no output shows
+    realtime hold_time = -1.0;
+
+    always @(dut.state)
+        if (dut.state === HOLD)
+            hold_time = $realtime;
+
+    // Legal codes only, once the first reset has cleared the state. The code
+    // is read 1 ps after it changes, because amp_en follows bias_en through a
+    // second assignment and so one delta cycle later.
     bit watching = 1'b0;
 
     always @(code) begin
-        if (watching && code !== OFF && code !== BIAS && code !== AMP && code !== RELEASE && code !== READY)
+        #0.001;
+        if (watching && code !== CODE_OFF && code !== CODE_BIASED && code !== CODE_RELEASE &&
+            code !== CODE_READY)
             fail($sformatf("illegal output code %b (ready pass_en amp_en bias_en)", code));
     end
 
@@ -192,35 +208,40 @@ module wake_seq_tb;
         return near(measured, count * period, period / 100);
     endfunction
 
-    // Full sequence from the release of the last clearing input at start
-    task automatic check_sequence(input realtime start);
-        realtime t_bias, t_amp, t_pass, t_ready;
-        realtime limit = (RELEASE_CYCLES + 10) * period;
+    // Full sequence from the release of the last clearing input at start.
+    // bias_en and amp_en rise at that instant unless they were already high.
+    task automatic check_sequence(input realtime start, input bit biased);
+        realtime t_hold, t_pass, t_ready;
+        realtime limit = (HOLD_CYCLES + RELEASE_CYCLES + 10) * period;
 
-        wait_rise(0, start, 10 * period, t_bias);
-        if (t_bias < 0) begin
-            fail("bias_en never rose");
+        if (biased) begin
+            if (bias_en !== 1'b1 || amp_en !== 1'b1)
+                fail($sformatf("bias_en %b and amp_en %b at the start, not high", bias_en, amp_en));
+        end else begin
+            #0.001;
+            if (!near(rise_time[0], start, 0.001) || !near(rise_time[1], start, 0.001))
+                fail($sformatf("bias_en and amp_en rose %0.3f and %0.3f ns after the start, not with it",
+                               rise_time[0] - start, rise_time[1] - start));
+        end
+
+        while (hold_time <= start && $realtime < start + 10 * period)
+            #1;
+        t_hold = hold_time;
+        if (t_hold <= start) begin
+            fail("HOLD never began");
             return;
         end
-        if (t_bias - start <= 2 * period || t_bias - start > 3 * period + period / 100)
-            fail($sformatf("bias_en rose %0.2f cycles after the start, not 2 to 3",
-                           (t_bias - start) / period));
+        if (t_hold - start <= 2 * period || t_hold - start > 3 * period + period / 100)
+            fail($sformatf("HOLD began %0.2f cycles after the start, not 2 to 3",
+                           (t_hold - start) / period));
 
-        wait_rise(1, t_bias, limit, t_amp);
-        if (t_amp < 0) begin
-            fail("amp_en never rose");
-            return;
-        end
-        if (!lasts(t_amp - t_bias, BIAS_CYCLES))
-            fail($sformatf("BIAS lasted %0.2f cycles, not %0d", (t_amp - t_bias) / period, BIAS_CYCLES));
-
-        wait_rise(2, t_amp, limit, t_pass);
+        wait_rise(2, t_hold, limit, t_pass);
         if (t_pass < 0) begin
             fail("pass_en never rose");
             return;
         end
-        if (!lasts(t_pass - t_amp, AMP_CYCLES))
-            fail($sformatf("AMP lasted %0.2f cycles, not %0d", (t_pass - t_amp) / period, AMP_CYCLES));
+        if (!lasts(t_pass - t_hold, HOLD_CYCLES))
+            fail($sformatf("HOLD lasted %0.2f cycles, not %0d", (t_pass - t_hold) / period, HOLD_CYCLES));
 
         wait_rise(3, t_pass, limit, t_ready);
         if (t_ready < 0) begin
@@ -229,18 +250,26 @@ module wake_seq_tb;
         end
         if (!lasts(t_ready - t_pass, RELEASE_CYCLES))
             fail($sformatf("RELEASE lasted %0.2f cycles, not %0d", (t_ready - t_pass) / period, RELEASE_CYCLES));
-        if (code !== READY)
-            fail($sformatf("outputs %b after the sequence, not READY", code));
+        if (code !== CODE_READY)
+            fail($sformatf("outputs %b after the sequence, not all high", code));
     endtask
 
-    // Every output that was high falls in the same time step as the cause
+    // Code once a clearing input is low. bias_en and amp_en stay high while
+    // vdd_ok alone is low.
+    function automatic logic [3:0] cleared_code(input string cause);
+        return (cause == "vdd_ok") ? CODE_BIASED : CODE_OFF;
+    endfunction
+
+    // Every output that was high and must fall falls in the same time step
+    // as the cause, and the counted states clear
     task automatic check_cleared(input string cause, input logic [3:0] previous, input realtime instant);
-        if (code !== OFF) begin
-            fail($sformatf("outputs %b after %s fell, not all low", code, cause));
+        logic [3:0] expected = cleared_code(cause);
+        if (code !== expected) begin
+            fail($sformatf("outputs %b after %s fell, not %b", code, cause, expected));
             return;
         end
         for (int i = 0; i < 4; i++) begin
-            if (previous[i] && !near(fall_time[i], instant, 0.001))
+            if (previous[i] && !expected[i] && !near(fall_time[i], instant, 0.001))
                 fail($sformatf("output %0d fell %0.3f ns after %s", i, fall_time[i] - instant, cause));
         end
         if (dut.state !== OFF || dut.count !== '0 || dut.sync !== 2'b00)
@@ -248,13 +277,13 @@ module wake_seq_tb;
                            dut.state, dut.count, dut.sync, cause));
     endtask
 
-    // Outputs stay low for a number of cycles
+    // Outputs stay cleared for a number of cycles
     task automatic hold_low(input string cause, input int count);
         repeat (count) begin
             @(posedge clk);
             #(period / 3);
-            if (code !== OFF) begin
-                fail($sformatf("outputs %b while %s is low", code, cause));
+            if (code !== cleared_code(cause) || dut.state !== OFF) begin
+                fail($sformatf("outputs %b, state %b while %s is low", code, dut.state, cause));
                 return;
             end
         end
@@ -279,27 +308,42 @@ module wake_seq_tb;
         endcase
     endtask
 
-    // Step that the sequencer is in, with its cycles from entry to the midpoint
-    function automatic int cycles_into(input logic [3:0] step);
+    // Cycles from en to the middle of a state, OFF meaning the synchroniser
+    function automatic int cycles_into(input logic [2:0] step);
         case (step)
-            BIAS:    return 2 + BIAS_CYCLES / 2;
-            AMP:     return 2 + BIAS_CYCLES + AMP_CYCLES / 2;
-            RELEASE: return 2 + BIAS_CYCLES + AMP_CYCLES + RELEASE_CYCLES / 2;
-            READY:   return 2 + BIAS_CYCLES + AMP_CYCLES + RELEASE_CYCLES + 10;
+            HOLD:    return 2 + HOLD_CYCLES / 2;
+            RELEASE: return 2 + HOLD_CYCLES + RELEASE_CYCLES / 2;
+            READY:   return 2 + HOLD_CYCLES + RELEASE_CYCLES + 10;
             default: return 1;
         endcase
     endfunction
 
-    function automatic string step_name(input logic [3:0] step);
+    function automatic logic [3:0] step_code(input logic [2:0] step);
+        case (step)
+            RELEASE: return CODE_RELEASE;
+            READY:   return CODE_READY;
+            default: return CODE_BIASED;
+        endcase
+    endfunction
+
+    function automatic string step_name(input logic [2:0] step);
         case (step)
             OFF:     return "OFF";
-            BIAS:    return "BIAS";
-            AMP:     return "AMP";
+            HOLD:    return "HOLD";
             RELEASE: return "RELEASE";
             READY:   return "READY";
             default: return "unknown";
         endcase
     endfunction
+
+    // Step reached, both in the state and on the outputs
+    task automatic enter(input logic [2:0] step, output bit reached);
+        en = 1'b1;
+        cycles(cycles_into(step));
+        reached = (dut.state === step && code === step_code(step));
+        if (!reached)
+            fail($sformatf("state %b, outputs %b before the drop, not %s", dut.state, code, step_name(step)));
+    endtask
 
     // Sequencer off and vout discharged, with the clock running
     task automatic park();
@@ -324,7 +368,7 @@ module wake_seq_tb;
         off_edge();
         en    = 1'b1;
         start = $realtime;
-        check_sequence(start);
+        check_sequence(start, 1'b0);
 
         #(SETTLE_NS);
         later = vout;
@@ -340,18 +384,16 @@ module wake_seq_tb;
     endtask
 
     // A clearing input falls in a step, then rises again
-    task automatic test_drop(input cause_t cause, input logic [3:0] step);
+    task automatic test_drop(input cause_t cause, input logic [2:0] step);
         realtime    instant;
         logic [3:0] previous;
+        bit         reached;
 
         test = $sformatf("%s low in %s", cause_name(cause), step_name(step));
         park();
-        en = 1'b1;
-        cycles(cycles_into(step));
-        if (code !== step) begin
-            fail($sformatf("outputs %b before the drop, not %s", code, step_name(step)));
+        enter(step, reached);
+        if (!reached)
             return;
-        end
 
         check_ready_band();
         previous = code;
@@ -363,41 +405,40 @@ module wake_seq_tb;
         hold_low(cause_name(cause), 6);
 
         set_cause(cause, 1'b1);
-        check_sequence($realtime);
+        check_sequence($realtime, cause == VDD_OK);
         #(SETTLE_NS / 5);
         check_ready_band();
     endtask
 
-    // en falls with the clock stopped
-    task automatic test_stopped_clock(input logic [3:0] step);
+    // A clearing input falls with the clock stopped
+    task automatic test_stopped_clock(input cause_t cause, input logic [2:0] step);
         realtime    instant;
         logic [3:0] previous;
+        bit         reached;
 
-        test = $sformatf("en low in %s with the clock stopped", step_name(step));
+        test = $sformatf("%s low in %s with the clock stopped", cause_name(cause), step_name(step));
         park();
-        en = 1'b1;
-        cycles(cycles_into(step));
-        if (code !== step) begin
-            fail($sformatf("outputs %b before the drop, not %s", code, step_name(step)));
+        enter(step, reached);
+        if (!reached)
             return;
-        end
 
         check_ready_band();
         clock_on = 1'b0;
         #(4 * period);
         previous = code;
-        en      = 1'b0;
+        set_cause(cause, 1'b0);
         instant = $realtime;
         #0.1;
-        check_cleared("en", previous, instant);
+        check_cleared(cause_name(cause), previous, instant);
         #(20 * period);
-        if (code !== OFF)
-            fail($sformatf("outputs %b with the clock stopped and en low", code));
+        if (code !== cleared_code(cause_name(cause)) || dut.state !== OFF)
+            fail($sformatf("outputs %b, state %b with the clock stopped and %s low",
+                           code, dut.state, cause_name(cause)));
 
         clock_on = 1'b1;
         cycles(4);
-        en = 1'b1;
-        check_sequence($realtime);
+        set_cause(cause, 1'b1);
+        check_sequence($realtime, cause == VDD_OK);
         #(SETTLE_NS / 5);
         check_ready_band();
     endtask
@@ -409,7 +450,7 @@ module wake_seq_tb;
         test = "en high again while vout discharges";
         park();
         en = 1'b1;
-        check_sequence($realtime);
+        check_sequence($realtime, 1'b0);
         #(SETTLE_NS / 5);
         check_ready_band();
 
@@ -417,7 +458,7 @@ module wake_seq_tb;
         en = 1'b0;
         cycles(REWAKE_CYCLES);
         en = 1'b1;
-        check_sequence($realtime);
+        check_sequence($realtime, 1'b0);
         #(SETTLE_NS / 5);
         check_ready_band();
     endtask
@@ -432,30 +473,35 @@ module wake_seq_tb;
         rst_n = 1'b0;
         #(2 * period);
         rst_n = 1'b1;
-        if (code !== OFF)
-            fail($sformatf("outputs %b after reset, not OFF", code));
+        if (code !== CODE_OFF || dut.state !== OFF)
+            fail($sformatf("outputs %b, state %b after reset, not OFF", code, dut.state));
         watching = 1'b1;
         #(SETTLE_NS);
 
         test_first_wake();
 
         if (tests == "all") begin
-            test_drop(EN, BIAS);
-            test_drop(EN, AMP);
+            test_drop(EN, OFF);
+            test_drop(EN, HOLD);
             test_drop(EN, RELEASE);
             test_drop(EN, READY);
 
             test_drop(VDD_OK, OFF);
-            test_drop(VDD_OK, BIAS);
-            test_drop(VDD_OK, AMP);
+            test_drop(VDD_OK, HOLD);
             test_drop(VDD_OK, RELEASE);
             test_drop(VDD_OK, READY);
 
-            test_stopped_clock(RELEASE);
-            test_stopped_clock(READY);
+            test_stopped_clock(EN, HOLD);
+            test_stopped_clock(EN, RELEASE);
+            test_stopped_clock(EN, READY);
+            test_stopped_clock(VDD_OK, HOLD);
+            test_stopped_clock(VDD_OK, RELEASE);
+            test_stopped_clock(VDD_OK, READY);
 
-            test_drop(RST_N, AMP);
+            test_drop(RST_N, OFF);
+            test_drop(RST_N, HOLD);
             test_drop(RST_N, RELEASE);
+            test_drop(RST_N, READY);
 
             test_rewake();
         end else if (tests != "wake") begin
