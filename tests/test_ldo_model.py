@@ -18,21 +18,20 @@ import settle  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 
-# The driver's en rises at 202.5 ns and vdd_ok 1 ns later. wake_seq needs two
-# clocks to synchronise it and one to leave OFF, then 12 and 8 cycles of 50 ns:
-# pass_en at 1350.5 ns.
+# The driver's en rises at 202.5 ns, and bias_en with it. vdd_ok follows 1 ns
+# later. wake_seq needs two clocks to synchronise en and one to leave OFF,
+# then HOLD lasts 4 cycles of 50 ns: pass_en at 550.5 ns.
 T_EN     = 202.5e-9
-T_PASS   = 1350.5e-9
+T_PASS   = 550.5e-9
 PERIOD   = 50e-9
-TAU      = 200e-9
+RAMP     = 200e-9
 DETECTOR = ROOT / "tests" / "cases" / "model" / "detector_tb.sv"
 
-# a loop far faster than the soft start, a gate that turns on at once and a
+# a loop far faster than the ramp, a reference started before pass_en and a
 # detector that starts at once
 FAST = {
     "vdd_v": 3.3, "vref_v": 0.6, "divider_ratio": 0.5, "offset_v": 0.001, "load_reg_ohm": -2.0,
-    "line_gain": 0.01, "ref_start_s": 2.5e-7, "amp_start_s": 2e-7, "gate_drop_v": 1e-3,
-    "gate_slew_v_per_s": 1e9, "soft_start_tau_s": TAU, "track_tau_s": 1e-12,
+    "line_gain": 0.01, "ref_start_s": 5e-8, "ramp_s": RAMP, "track_tau_s": 1e-12,
     "ok_start_s": 1e-9, "vdd_fall_v": 2.7, "vdd_rise_v": 2.8,
     "rejection_zero_hz": 1e3, "rejection_peak_hz": 1e7, "rejection_q": 0.5,
 }
@@ -69,16 +68,26 @@ def wave(image, folder, **changes):
 # Known answers
 # ---------------------------------------------------------------------------
 
-def test_wake_follows_the_soft_start(image, tmp_path):
+def test_wake_follows_the_ramp(image, tmp_path):
+    # 99% of the target, 0.99 of the ramp after pass_en
     data, _ = wave(image, tmp_path)
     result = settle.settle(data)
-    assert result["t_wake_us"] == pytest.approx((T_PASS - T_EN + TAU * math.log(100)) * 1e6, abs=3e-3)
+    assert result["t_wake_us"] == pytest.approx((T_PASS - T_EN + 0.99 * RAMP) * 1e6, abs=3e-3)
 
 
-def test_wake_scales_with_the_soft_start(image, tmp_path):
-    data, _ = wave(image, tmp_path, soft_start_tau_s=2 * TAU)
+def test_ramp_four_times_longer_wakes_later(image, tmp_path):
+    # the ramp capacitor drawn four times too large
+    data, _ = wave(image, tmp_path, ramp_s=4 * RAMP)
     result = settle.settle(data)
-    assert result["t_wake_us"] == pytest.approx((T_PASS - T_EN + 2 * TAU * math.log(100)) * 1e6, abs=5e-3)
+    assert result["t_wake_us"] == pytest.approx((T_PASS - T_EN + 0.99 * 4 * RAMP) * 1e6, abs=3e-3)
+
+
+def test_ramp_is_linear(image, tmp_path):
+    data, _ = wave(image, tmp_path)
+    time, vout = data["time"], data["v(vout)"]
+    for share in (0.25, 0.5, 0.75):
+        index = np.searchsorted(time, T_PASS + share * RAMP)
+        assert vout[index] == pytest.approx(1.2 * share, abs=0.01)
 
 
 def test_static_output(image, tmp_path):
@@ -89,35 +98,28 @@ def test_static_output(image, tmp_path):
     assert final == pytest.approx(1.2 + 0.001 - 0.002 + 0.003, abs=1e-6)
 
 
-def test_vout_is_discharged_until_the_gate_turns_on(image, tmp_path):
-    # 0.1 V at 1 V/us: the gate reaches its drive 100 ns after pass_en
-    data, _ = wave(image, tmp_path, gate_drop_v=0.1, gate_slew_v_per_s=1e6)
+def test_vout_is_discharged_until_pass_en(image, tmp_path):
+    data, _ = wave(image, tmp_path)
     time, vout = data["time"], data["v(vout)"]
-    assert np.all(vout[time < T_PASS + 99e-9] == 0.0)
-    assert np.all(vout[time > T_PASS + 102e-9] > 0.3)
+    assert np.all(vout[time < T_PASS] == 0.0)
+    assert np.all(vout[time > T_PASS + 5e-9] > 0.0)
 
 
-def test_slow_reference_holds_the_release(image, tmp_path):
-    # bias_en at 350.5 ns, reference started 2 us later, after pass_en
-    data, _ = wave(image, tmp_path, ref_start_s=2e-6)
+def test_slow_reference_holds_the_ramp(image, tmp_path):
+    # bias_en at 202.5 ns, reference started 1 us later, after pass_en
+    data, _ = wave(image, tmp_path, ref_start_s=1e-6)
     time, vout = data["time"], data["v(vout)"]
-    assert np.all(vout[time < 2349e-9] == 0.0)
-    assert vout[time > 2352e-9][0] > 1.0
+    assert np.all(vout[time < 1202e-9] == 0.0)
+    assert vout[np.searchsorted(time, 1302.5e-9)] == pytest.approx(0.6, abs=0.01)
 
 
-def test_slow_amplifier_start_holds_the_release(image, tmp_path):
-    # amp_en at 950.5 ns, running 1 us later
-    data, _ = wave(image, tmp_path, amp_start_s=1e-6)
-    time, vout = data["time"], data["v(vout)"]
-    assert np.all(vout[time < 1949e-9] == 0.0)
-    assert vout[time > 1952e-9][0] > 0.9
-
-
-def lagged_settling(tau_ramp, tau_lag):
-    """Time for a first-order lag of 1 - exp(-t / tau_ramp) to come within 1%."""
+def lagged_settling(ramp, lag):
+    """Time for a first-order lag behind a ramp from 0 to 1 over ramp to come within 1%."""
     def error(t):
-        return (tau_ramp * math.exp(-t / tau_ramp) - tau_lag * math.exp(-t / tau_lag)) / (tau_ramp - tau_lag)
-    low, high = 0.0, 50 * tau_ramp
+        if t <= ramp:
+            return 1 - (t - lag * (1 - math.exp(-t / lag))) / ramp
+        return lag / ramp * (1 - math.exp(-ramp / lag)) * math.exp(-(t - ramp) / lag)
+    low, high = 0.0, ramp + 50 * lag
     for _ in range(100):
         middle = (low + high) / 2
         low, high = (middle, high) if error(middle) > 0.01 else (low, middle)
@@ -126,14 +128,14 @@ def lagged_settling(tau_ramp, tau_lag):
 
 def test_wake_follows_the_tracking_lag(image, tmp_path):
     # 1.2 V target, 1 mV offset, -2 mV of load regulation: the band is 1% of 1.199 V
-    data, _ = wave(image, tmp_path, track_tau_s=100e-9)
-    expected = T_PASS - T_EN + lagged_settling(TAU, 100e-9)
-    assert settle.settle(data)["t_wake_us"] == pytest.approx(expected * 1e6, abs=5e-3)
+    data, _ = wave(image, tmp_path, track_tau_s=50e-9)
+    expected = T_PASS - T_EN + lagged_settling(RAMP, 50e-9)
+    assert settle.settle(data)["t_wake_us"] == pytest.approx(expected * 1e6, abs=3e-3)
 
 
 def test_tracking_lag_is_not_the_ramp():
-    # the lag adds about 0.14 us here, far beyond the tolerance above
-    assert lagged_settling(TAU, 100e-9) - TAU * math.log(100) > 0.1e-6
+    # the lag adds about 0.12 us here, far beyond the tolerance above
+    assert lagged_settling(RAMP, 50e-9) - 0.99 * RAMP > 0.1e-6
 
 
 # ---------------------------------------------------------------------------
@@ -145,7 +147,7 @@ def test_detector_start_can_cost_a_clock(image, tmp_path, ok_start_s, cycles):
     # en at 202.5 ns: vdd_ok before the edge at 250.5 ns is caught by it, and
     # after it waits for the next one
     data, _ = wave(image, tmp_path, ok_start_s=ok_start_s)
-    expected = T_PASS + cycles * PERIOD - T_EN + TAU * math.log(100)
+    expected = T_PASS + cycles * PERIOD - T_EN + 0.99 * RAMP
     assert settle.settle(data)["t_wake_us"] == pytest.approx(expected * 1e6, abs=3e-3)
 
 
@@ -209,12 +211,15 @@ def edited(text, old, new):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: edited(text, "rejection_q       = 5.000000e-01\n", ""), "no rejection_q"),
-    (lambda text: edited(text, "= 2.000000e-07", "= 2.0e-07 s"), "not 'name = number'"),
+    (lambda text: edited(text, "ramp_s            = 2.000000e-07", "ramp_s            = 2.0e-07 s"),
+     "not 'name = number'"),
     (lambda text: edited(text, "track_tau_s       =", "track_tau_s:"), "not 'name = number'"),
     (lambda text: edited(text, "= 1.000000e-12", "= fast"), "not 'name = number'"),
     (lambda text: text + "track_tau_s = 1e-7\n", "given twice"),
-    (lambda text: text + "loop_ugf_hz = 1e6\n", "unknown parameter loop_ugf_hz"),
+    (lambda text: text + "soft_start_tau_s = 2e-7\n", "unknown parameter soft_start_tau_s"),
     (lambda text: edited(text, "divider_ratio     = 5.000000e-01", "divider_ratio     = 0"), "not positive"),
+    (lambda text: edited(text, "ramp_s            = 2.000000e-07", "ramp_s            = 0"), "not positive"),
+    (lambda text: edited(text, "ref_start_s       = 5.000000e-08", "ref_start_s       = -1e-9"), "not positive"),
     (lambda text: edited(text, "ok_start_s        = 1.000000e-09", "ok_start_s        = 0"), "not positive"),
     (lambda text: edited(text, "vdd_fall_v        = 2.700000e+00", "vdd_fall_v        = 2.9"),
      "below vdd_rise_v"),

@@ -44,7 +44,7 @@ def test_clean_output():
 def test_failures_counted_and_kept():
     messages, failures = read_case("two_failures.txt")
     assert failures == 2
-    assert sum("lasted 11.00 cycles" in line for line in messages) == 2
+    assert sum("HOLD lasted 3.00 cycles" in line for line in messages) == 2
 
 
 def test_reset_figure():
@@ -81,16 +81,17 @@ def test_reset_clean_rtl(tmp_path, capsys):
 
 def test_reset_state_not_cleared(tmp_path, capsys):
     # The state flops keep their value under clear_n. Seven of the eight starts
-    # then leave all four outputs unknown. Only the one with the clock running
-    # and en and vdd_ok high reaches OFF through the default branch before rst_n falls.
+    # then leave pass_en and ready unknown. Only the one with the clock running
+    # and en and vdd_ok high reaches OFF through the default branch before rst_n
+    # falls. bias_en and amp_en follow rst_n and en, so they are always known.
     source = RTL.read_text()
     assert source.count("            state <= OFF;") == 1
     rtl = tmp_path / "wake_seq.sv"
     rtl.write_text(source.replace("            state <= OFF;", "            state <= state;"))
     status, lines = run_reset(tmp_path, rtl, capsys)
     assert status == 0
-    assert lines[-1] == "unknown_outputs = 28"
-    assert len(lines) == 29
+    assert lines[-1] == "unknown_outputs = 14"
+    assert len(lines) == 15
 
 
 # ---------------------------------------------------------------------------
@@ -129,27 +130,71 @@ def test_corner_without_supply_fails(corner):
 
 
 def test_logic_runs_cover_both_clock_ends_and_corners():
-    runs = logic_bench.logic_runs()
+    corners = ["ff_3v6_85", "ss_3v0_m40", "tt_3v3_27"]
+    runs = logic_bench.logic_runs(corners)
     wake = {(clock, corner) for tests, clock, corner in runs if tests == "wake"}
-    for corner in (logic_bench.TYPICAL,) + logic_bench.SLOW:
+    for corner in corners:
         assert (logic_bench.CLK_MIN_MHZ, corner) in wake
         assert (logic_bench.CLK_MAX_MHZ, corner) in wake
+    assert [run for run in runs if run[0] == "all"] == [("all", logic_bench.CLK_NOM_MHZ, logic_bench.TYPICAL)]
+    assert (logic_bench.CLK_MIN_MHZ, logic_bench.CLK_MAX_MHZ) == (10.0, 21.0)
     assert logic_bench.CLK_MIN_MHZ < logic_bench.CLK_NOM_MHZ < logic_bench.CLK_MAX_MHZ
+
+
+def test_corners_are_the_parameter_files(tmp_path):
+    for corner in ("tt_3v3_27", "ss_3v0_m40", "ff_3v6_85"):
+        (tmp_path / f"{corner}.params").write_text("")
+    (tmp_path / "detector_tb.sv").write_text("")
+    assert logic_bench.model_corners(tmp_path) == ["ff_3v6_85", "ss_3v0_m40", "tt_3v3_27"]
+
+
+def test_committed_corners():
+    assert logic_bench.model_corners(logic_bench.PARAMS) == ["ff_3v6_85", "ss_3v0_85", "ss_3v0_m40", "tt_3v3_27"]
+
+
+@pytest.mark.parametrize("names", [[], ["ss_3v0_m40.params"], ["tt_3v3_27.txt"]])
+def test_no_typical_parameter_file_fails(tmp_path, names):
+    for name in names:
+        (tmp_path / name).write_text("")
+    with pytest.raises(BenchError, match="no tt_3v3_27.params"):
+        logic_bench.model_corners(tmp_path)
+
+
+def test_missing_parameter_files_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(logic_bench, "PARAMS", tmp_path / "none")
+    status = logic_bench.main(["logic_bench.py", "logic", "--work", str(tmp_path)])
+    assert status == 1
+    assert capsys.readouterr().out == ""
 
 
 # ---------------------------------------------------------------------------
 # Logic bench on the RTL and the model
 # ---------------------------------------------------------------------------
 
-def model_present():
-    return logic_bench.MODEL.is_file() and all(
-        (logic_bench.PARAMS / f"{corner}.params").is_file()
-        for corner in (logic_bench.TYPICAL,) + logic_bench.SLOW)
+def run_logic(tmp_path, rtl, capsys):
+    status = logic_bench.main(["logic_bench.py", "logic", "--rtl", str(rtl), "--work", str(tmp_path)])
+    return status, capsys.readouterr().out.splitlines()
 
 
-@pytest.mark.skipif(not model_present(), reason="the model or its parameter files are not in the tree")
 def test_logic_clean_rtl(tmp_path, capsys):
-    status = logic_bench.main(["logic_bench.py", "logic", "--work", str(tmp_path)])
-    lines = capsys.readouterr().out.splitlines()
+    status, lines = run_logic(tmp_path, RTL, capsys)
     assert status == 0
     assert lines[-1] == "failures = 0"
+    assert sum(line.count("wake: ") for line in lines) == 1 + 3 * len(logic_bench.model_corners(logic_bench.PARAMS))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("HOLD_CYCLES    = 4", "HOLD_CYCLES    = 5", "HOLD lasted 5.00 cycles, not 4"),
+    ("RELEASE_CYCLES = 12", "RELEASE_CYCLES = 2", "ready high with vout"),
+    ("assign amp_en  = bias_en;", "assign amp_en  = bias_en & vdd_ok;", "illegal output code 0001"),
+    ("assign clear_n = rst_n & en & vdd_ok;", "assign clear_n = rst_n & en;", "while vdd_ok is low"),
+])
+def test_logic_bench_catches_a_changed_sequencer(tmp_path, capsys, old, new, message):
+    source = RTL.read_text()
+    assert source.count(old) == 1
+    rtl = tmp_path / "wake_seq.sv"
+    rtl.write_text(source.replace(old, new))
+    status, lines = run_logic(tmp_path, rtl, capsys)
+    assert status == 0
+    assert lines[-1] != "failures = 0"
+    assert any(message in line for line in lines)

@@ -122,8 +122,7 @@ def test_bad_response_raises(tmp_path, body, message):
 
 STATIC = {"vdd_v": 3.3, "vref_v": 0.6, "divider_ratio": 0.5, "vout0_v": 1.201, "vout5_v": 1.196,
           "psrr_10k_db": 71.0}
-BLOCKS = {"gate_drop_v": 0.9, "track_tau_s": 2e-7, "ref_start_s": 2.5e-7, "gate_slew_v_per_s": 1.2e7,
-          "amp_start_s": 2e-7, "soft_start_tau_s": 2e-7}
+BLOCKS = {"ref_start_s": 4.9e-8, "ramp_s": 2.12e-7, "release_settle_s": 3.6e-7}
 DETECTOR = {"ok_start_s": 5.8e-8, "vdd_fall_v": 2.71, "vdd_rise_v": 2.84}
 FIT = {"line_gain": 4.5e-5, "rejection_zero_hz": 1.6e3, "rejection_peak_hz": 1.8e7, "rejection_q": 0.72}
 
@@ -149,10 +148,101 @@ def test_parameter_file_round_trip(tmp_path):
 
 
 def test_non_finite_parameter_is_not_written(tmp_path):
-    params = model_bench.model_parameters(STATIC, {**BLOCKS, "track_tau_s": math.inf}, DETECTOR, FIT)
+    params = {**model_bench.model_parameters(STATIC, BLOCKS, DETECTOR, FIT), "track_tau_s": math.inf}
     with pytest.raises(ModelError, match="track_tau_s"):
         model_bench.write_params(tmp_path / "x.params", "x", params)
     assert not (tmp_path / "x.params").exists()
+
+
+# ---------------------------------------------------------------------------
+# Ramp and tracking lag
+# ---------------------------------------------------------------------------
+
+BLOCKS_LOG = """edge_pass           =  8.505000e-07
+ramp_end_at         =  1.062857e-06
+ramp_s = 2.1235700000e-07
+ref_half_at         =  5.493790e-07
+ref_start_s = 4.8879000000e-08
+fb_settle_at        =  1.210716e-06
+release_settle_s = 3.6021600000e-07
+"""
+
+
+def stepped_settling(ramp_s, tau_s, step_s=1e-10):
+    """1% entry of a first-order lag behind a ramp, stepped as the model does."""
+    decay = math.exp(-step_s / tau_s)
+    output, time_s, entered = 0.0, 0.0, None
+    while time_s < ramp_s + 40 * tau_s:
+        time_s += step_s
+        target = min(1.0, time_s / ramp_s)
+        output = target + (output - target) * decay
+        if abs(1.0 - output) > 0.01:
+            entered = None
+        elif entered is None:
+            entered = time_s
+    return entered
+
+
+def test_block_figures_from_the_log():
+    figures = model_bench.read_figures(BLOCKS_LOG, model_bench.BLOCK_FIGURES, "blocks.log")
+    assert figures == {"ref_start_s": 4.8879e-8, "ramp_s": 2.12357e-7, "release_settle_s": 3.60216e-7}
+
+
+def test_block_log_without_the_ramp_fails():
+    text = BLOCKS_LOG.replace("ramp_s = ", "ramp = ")
+    with pytest.raises(ModelError, match="no figure ramp_s"):
+        model_bench.read_figures(text, model_bench.BLOCK_FIGURES, "blocks.log")
+
+
+@pytest.mark.parametrize("ramp_s, tau_s", [(2e-7, 5e-8), (2e-7, 1e-8), (9e-8, 4e-8), (8e-7, 5e-8)])
+def test_lag_reproduces_the_settling(ramp_s, tau_s):
+    settle_s = stepped_settling(ramp_s, tau_s)
+    assert model_bench.track_lag(ramp_s, settle_s) == pytest.approx(tau_s, rel=0.01)
+
+
+def test_lag_at_slow_cold():
+    # ramp 0.212 us, fb within 1% 0.360 us after pass_en, from the blocks run
+    # of make model-params at ss_3v0_m40
+    assert model_bench.track_lag(2.12357e-7, 3.60216e-7) == pytest.approx(4.77e-8, rel=0.01)
+
+
+def test_shortfall_is_continuous_at_the_ramp_end():
+    before = model_bench.lagged_ramp_error(2e-7 * (1 - 1e-9), 2e-7, 5e-8)
+    after = model_bench.lagged_ramp_error(2e-7 * (1 + 1e-9), 2e-7, 5e-8)
+    assert before == pytest.approx(after, rel=1e-6)
+    assert before == pytest.approx(0.25 * (1 - math.exp(-4)), rel=1e-6)
+
+
+def test_longer_settling_gives_a_longer_lag():
+    assert model_bench.track_lag(2e-7, 3e-7) < model_bench.track_lag(2e-7, 4e-7)
+
+
+@pytest.mark.parametrize("ramp_s, settle_s", [
+    (3.6e-7, 2.12e-7),      # ramp and settling swapped
+    (2e-7, 1.9e-7),         # settled before the ramp could end
+    (2e-7, 1e-4),           # no lag within ten ramps settles so late
+    (0.0, 3e-7),
+    (-2e-7, 3e-7),
+    (math.nan, 3e-7),
+    (2e-7, math.inf),
+])
+def test_unusable_ramp_or_settling_fails(ramp_s, settle_s):
+    with pytest.raises(ModelError):
+        model_bench.track_lag(ramp_s, settle_s)
+
+
+def test_swapped_block_figures_fail():
+    swapped = {**BLOCKS, "ramp_s": BLOCKS["release_settle_s"], "release_settle_s": BLOCKS["ramp_s"]}
+    with pytest.raises(ModelError):
+        model_bench.model_parameters(STATIC, swapped, DETECTOR, FIT)
+
+
+def test_parameters_carry_the_ramp_and_its_lag():
+    params = model_bench.model_parameters(STATIC, BLOCKS, DETECTOR, FIT)
+    assert params["ramp_s"] == 2.12e-7
+    assert params["ref_start_s"] == 4.9e-8
+    assert params["track_tau_s"] == pytest.approx(model_bench.track_lag(2.12e-7, 3.6e-7))
+    assert "release_settle_s" not in params
 
 
 @pytest.mark.parametrize("model_us, spice_us", [(2.2, 2.0), (1.8, 2.0)])

@@ -6,10 +6,10 @@
 import sys
 from pathlib import Path
 
-FINISH = "benches/logic/wake_seq_tb.sv:468: $finish called at 172975667 (1ps)"
-NOTE   = "wake: 20.00 MHz: ready 2933.3 ns after en, vout 1.1985 V at ready, 1.2000 V final"
-MISS_1 = "logic: first wake: BIAS lasted 11.00 cycles, not 12 (at 5825.7 ns)"
-MISS_2 = "logic: en low in BIAS: BIAS lasted 11.00 cycles, not 12 (at 20475.7 ns)"
+FINISH = "benches/logic/wake_seq_tb.sv:513: $finish called at 107275668 (1ps)"
+NOTE   = "wake: 20.00 MHz: ready 933.3 ns after en, vout 1.1994 V at ready, 1.1995 V final"
+MISS_1 = "logic: first wake: HOLD lasted 3.00 cycles, not 4 (at 3025.7 ns)"
+MISS_2 = "logic: en low in HOLD: HOLD lasted 3.00 cycles, not 4 (at 9925.7 ns)"
 
 CASES = {
     "clean.txt":        [NOTE, "failures = 0", FINISH],
