@@ -160,3 +160,9 @@ run was not made for this parameter set.
 The model's wake is 25 to 40 ns shorter than the transistors' at the four
 corners, although the lag is fitted to the block simulation's settling.
 Where the difference arises was not traced.
+
+With the ramp capacitor drawn 50 um on a side instead of 25 um, a run of
+``benches/model/blocks.sp`` by hand at ss_3v0_m40 (blocks as schematics,
+ea_core extracted) gave a ramp_s of 0.95 us instead of 0.21 us and a
+release_settle_s of 1.57 us. The model's wake with those figures grew from
+0.71 us to 1.87 us.

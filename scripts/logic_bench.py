@@ -20,9 +20,10 @@ RESET_BENCH = ROOT / "benches" / "logic" / "wake_seq_reset_tb.sv"
 LOGIC_BENCH = ROOT / "benches" / "logic" / "wake_seq_tb.sv"
 
 # Clock range of the datasheet, checked at both ends and at the nominal
-# clock. ready comes RELEASE_CYCLES (12) after pass_en, 0.57 us at 21 MHz,
-# while the transistor wake reaches 1% about 0.40 us after pass_en at
-# ss_3v0_m40 (0.75 us from en, pass_en 0.35 us after en at 20 MHz).
+# clock. ready comes RELEASE_CYCLES (12) after pass_en, 0.57 us at 21 MHz.
+# In the make model-params run the transistor wake at ss_3v0_m40 (blocks as
+# schematics, ea_core extracted) reached 1% 0.75 us after en at 20 MHz,
+# about 0.40 us after pass_en.
 CLK_MIN_MHZ = 10.0
 CLK_NOM_MHZ = 20.0
 CLK_MAX_MHZ = 21.0
