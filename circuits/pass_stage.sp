@@ -10,8 +10,17 @@
 xpass   vout    gate     vdd  vdd  sg13_hv_pmos w=100u l=0.5u ng=10 $ 5 mA at Vsg 2.1 V ss, 3.0 V, 85 C; 15 uA at Vsg 0.5 V ff-hot
 
 * release switches
-xpull   gate    pass_en  vdd  vdd  sg13_hv_pmos w=4u l=0.5u ng=1    $ holds the gate against the amplifier's 30 uA
+xpull   gate    bias_en  vdd  vdd  sg13_hv_pmos w=4u l=0.5u ng=1    $ power-down only, holds the gate against the amplifier
 xdis    vout    pass_en_b vss vss  sg13_hv_nmos w=2u l=0.5u ng=1    $ empties 60 pF within a few us
+
+* gate preset
+* Between bias_en and pass_en the soft start's Cc copy pulls comp, and so
+* the gate, down through the amplifier's output cascode. The replica diode
+* takes that pull, so the gate waits at conduction, with the pass device
+* carrying about twice the copy current into xdis (vout under 60 mV), and
+* vout follows the ramp from its first nanoseconds.
+xrep    rep     rep      vdd  vdd  sg13_hv_pmos w=50u l=0.5u ng=5   $ half the pass device
+xrep_sw rep     pass_en  gate vdd  sg13_hv_pmos w=10u l=0.4u ng=1   $ switch only, the replica is off the gate after release
 
 * divider, 80 kOhm, fb = vout / 2
 xrt1    vout    rt       vss       rppd w=1u l=76u                  $ 1 um wide for 0.35% 3-sigma ratio
@@ -65,6 +74,9 @@ xpair_ref    up_in     vref_ss   tail         vdd  sg13_hv_pmos w=8u l=2u ng=1  
 xsink_down   down_in   sink_ref  vss          vss  sg13_hv_nmos w=9u l=8u ng=9     $ nine units, hold down_in low until the side carries 1.125 uA
 xsink_up     up_in     sink_ref  vss          vss  sg13_hv_nmos w=9u l=8u ng=9     $ matches xsink_down
 xcopy_bias   fb_copy   fb        vss               rppd w=0.5u l=442u              $ 230 kOhm, keeps fb_copy at fb at DC
+* kicks at bias_en, so the boost's bias has settled before the ramp ends
+xkick_bias   ibst      bias_en_b cap_cmim w=8u l=8u                              $ 96 fF, about 0.3 V on ibst's 0.26 pF
+xkick_sink   sink_ref  bias_en   cap_cmim w=9u l=9u                              $ 122 fF, about 0.8 V on sink_ref's 0.45 pF
 xcopy_hold   fb_copy   ramp      fb           vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ smallest switch, its charge lands on fb
 xcopy_cap    vout      fb_copy   cap_cmim w=18.3u l=18.3u                          $ 0.5 pF, passes vout steps faster than about 120 ns
 
@@ -80,8 +92,9 @@ xup_out      gate      up_mirror vdd          vdd  sg13_hv_pmos w=1.25u l=0.4u n
 
 * boost holds
 * The mirror inputs are held until the ramp ends, so the boost never acts
-* on the wake. Its bias starts with bias_en, because sink_ref takes about
-* 0.7 us to charge at slow-cold on 1 uA. supply and ibst are held while
+* on the wake. Its bias starts with bias_en and is kicked, because on 1 uA
+* alone sink_ref takes about 0.6 us to charge at slow-cold, and a tail that
+* runs before its sinks turns both mirrors on. supply and ibst are held while
 * bias_en is low, because with the 8 um mirrors off they are set by leakage
 * alone and the power-down operating point does not converge.
 xhold_down   down_in   pass_en_b vss          vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ switch only

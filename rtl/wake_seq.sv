@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    parameter int HOLD_CYCLES    = 4,
+    parameter int HOLD_CYCLES    = 2,
     parameter int RELEASE_CYCLES = 12
 ) (
     input  logic clk,

@@ -10,7 +10,7 @@ module wake_seq_tb;
     // Settings
     // -----------------------------------------------------------------------
 
-    localparam int  HOLD_CYCLES    = 4;
+    localparam int  HOLD_CYCLES    = 2;
     localparam int  RELEASE_CYCLES = 12;
     localparam real BAND           = 0.01;
     localparam real SAMPLE_NS      = 5.0;

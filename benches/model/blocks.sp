@@ -12,9 +12,9 @@ vref    vref0  0  0.6
 rref    vref0  vref  1k
 
 * Enable edges on dvdd, each through its own level shifter. pass_en follows
-* bias_en by 0.35 us, as in the wake bench at 20 MHz.
+* bias_en by 0.25 us, as in the wake bench at 20 MHz.
 vbias   bias_in   0  pwl(0 0 500n 0 501n {dvdd})
-vpass   pass_in   0  pwl(0 0 850n 0 851n {dvdd})
+vpass   pass_in   0  pwl(0 0 750n 0 751n {dvdd})
 
 * ---------------------------------------------------------------------------
 * Reference start from bias_en
