@@ -6,21 +6,22 @@ wake: sequenced wake of the regulator from the en edge, 1 mA
 .include ../circuits/ldo_top.sp
 
 .param iload=0.001
+.param fclk=20e6
 
 * ---------------------------------------------------------------------------
 * Supplies, reference, control
 * ---------------------------------------------------------------------------
 * rst_n starts high and pulses low: the cosim outputs are unknown until the
 * logic sees a reset edge, and a reset held low from time 0 has none.
-* en rises 2 ns after a clock edge, which the synchroniser just misses, so
-* the wake includes its longest wait.
+* en rises 2 ns after a clock edge at 10 and 20 MHz, which the synchroniser
+* just misses, so the wake includes its longest wait.
 
 vvdd    vdd    0  {vdd}
 vdvdd   dvdd   0  {dvdd}
 vref    vref0  0  0.6
 rref    vref0  vref  1k
 
-vclk    clk0   0  pulse(0 {dvdd} 0 1n 1n 24n 50n)
+vclk    clk0   0  pulse(0 {dvdd} 0 1n 1n {0.5/fclk - 1n} {1/fclk})
 vrst    rst0   0  pwl(0 {dvdd} 20n {dvdd} 21n 0 80n 0 81n {dvdd})
 ven     en0    0  pwl(0 0 202n 0 203n {dvdd})
 

@@ -366,3 +366,117 @@ names a corner outside the locked three.
     the ramp, grew from 47 to 90 mV (``make sim CORNER=ss_3v0_m40``, core
     extracted). Its cause was not traced, and no row judges that fall
     yet.
+
+24. **Loop slewing on the first linear ramp.** The first cut of the
+    current-charged soft start copied the ramp current into comp with the
+    14 units of the capacitor ratio 2 Cc / Cramp. At ss_3v0_m40 vout
+    lagged twice vref_ss by 0.12 V when the comparator tripped and took
+    0.3 us more to come within 1%, a wake of 0.91 us. The amplifier's
+    input pair, the comparator and the wires add about 0.2 pF to the
+    0.94 pF ramp capacitor, so 14 units left the pair to carry about a
+    third of Cc's current, which its 20 uA tail cannot do without a large
+    input error. 18 units track the ramp (0.74 us). The variants here and
+    in notes 25 to 27 were run by hand in copies of the wake bench with
+    the extracted core and the other blocks from their schematics, and
+    were not kept.
+
+25. **The boost fought the end of the ramp.** With its bias still
+    switched by pass_en, the boost's sink_ref charged on 1 uA for about
+    0.7 us at ss_3v0_m40, while its 2 uA tail ran within 0.25 us. When the
+    ramp ended both mirror inputs sat at 0.8 V, so both gate mirrors
+    conducted and fought, and vout crept from 1.16 V to 1.2 V over 0.6 us.
+    The boost's bias now starts with bias_en, two capacitors kick ibst and
+    sink_ref at bias_en so that both settle within 0.15 us, and the mirror
+    inputs are held while the ramp runs. fb_copy is held on fb over the
+    ramp so that the boost is inside its dead zone when it is let go.
+
+26. **Gate fall at release.** Released from vdd, the pass gate took 70 to
+    100 ns to fall to conduction on the amplifier's current, so vout
+    started late, lagged the ramp and overshot it while catching up. A
+    gate preset on a 1 uA replica with the amplifier running lost against
+    the amplifier's own pull, which left the gate at 2.9 V. A kick
+    capacitor of 0.3 or 0.6 pF from pass_en_b to the gate moved it only
+    to 2.7 V, because the 1.25 pF damping capacitor absorbs it, and the
+    wake did not change (0.96 us). A closed loop before release, with
+    vref_ss held 15 mV above vss, bumped vout to 0.35 V when the
+    amplifier started and had not settled by release. Two changes were
+    kept: the Cc copy runs from bias_en, so it pulls comp down while
+    xpull still holds the gate, and a replica diode of half the pass
+    device takes that pull before release, so the gate waits at
+    conduction. vout then follows the ramp within 1 to 17 mV from its
+    first quarter, at all three corners.
+
+27. **Fall of vout at the end of the ramp.** When the comparator trips,
+    the ramp current and its two copies stop within a few ns, and the
+    loop is left to remove the ramp's remaining tracking error on its own.
+    vout falls back by 10 to 36 mV over the locked corners before its
+    final approach, against the 10 mV of the row wake_dip. The error at
+    the trip is the sum of the comparator's trip point (10 to 25 mV under
+    vref), the lead that the boost's 0.5 pF sense capacitor gives fb
+    through the fb_copy hold switch (26 to 42 mV at fb), and the copies'
+    ratio error, which makes vout lead the ramp at ff_3v6_85 and lag it at
+    ss_3v0_m40. The attempts below were measured in the wake bench, at
+    1 mA, nominally.
+
+    .. list-table::
+       :header-rows: 1
+       :widths: 55 15 15 15
+
+       * - Variant
+         - ss_3v0_m40
+         - tt_3v3_27
+         - ff_3v6_85
+       * - Cc copy alone, 2:1 comparator, 21 kOhm landing
+         - 36 mV
+         - not run
+         - not run
+       * - Cout copy of 80 units added
+         - 13 mV
+         - 21 mV
+         - 33 mV
+       * - Cout copy of 110 units, 1.5:1 comparator, 5.2 kOhm landing
+         - 12 mV
+         - 18 mV
+         - 28 mV
+       * - xcff at 50 fF
+         - 9 mV
+         - 15 mV
+         - 25 mV
+       * - xcff at 50 fF, ramp capacitor of 1.25 pF, copies scaled to it
+         - 11 mV
+         - 17 mV
+         - 25 mV
+       * - steering pair that ends the ramp gradually
+         - 12 mV, 0.85 us
+         - not run
+         - not run
+       * - gate preset on a 5 uA replica in a sequencer state of its own
+         - 13 mV
+         - 24 mV
+         - 40 mV
+       * - half-size replica preset, a sink copy for the sense capacitor
+           so fb is not led, copies 12% smaller
+         - 22 mV
+         - 28 mV
+         - 41 mV
+       * - half-size replica preset, kicks, HOLD of two cycles (kept)
+         - 10.5 mV
+         - 21.5 mV
+         - 36.1 mV
+       * - kept variant with the comparator on fb and the sense copy
+         - 27 mV
+         - 25 mV
+         - 27 mV
+       * - the same with a 26 kOhm landing
+         - 29 mV
+         - 32 mV
+         - 39 mV
+       * - the same with copies 10% smaller
+         - 34 mV
+         - 31 mV
+         - 34 mV
+
+    No variant held 10 mV at all three corners. The remaining course is to fade the copies over the loop's response time
+    while the ramp ends, which needs a ramp end that tracks it. The row
+    wake_dip stays open in the list of pending rows with the kept
+    variant's figures.

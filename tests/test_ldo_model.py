@@ -20,9 +20,9 @@ CASES = ROOT / "tests" / "cases" / "model"
 
 # The driver's en rises at 202.5 ns, and bias_en with it. vdd_ok follows 1 ns
 # later. wake_seq needs two clocks to synchronise en and one to leave OFF,
-# then HOLD lasts 4 cycles of 50 ns: pass_en at 550.5 ns.
+# then HOLD lasts 2 cycles of 50 ns: pass_en at 450.5 ns.
 T_EN     = 202.5e-9
-T_PASS   = 550.5e-9
+T_PASS   = 450.5e-9
 PERIOD   = 50e-9
 RAMP     = 200e-9
 DETECTOR = ROOT / "tests" / "cases" / "model" / "detector_tb.sv"
