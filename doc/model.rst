@@ -86,7 +86,7 @@ are committed in ``tests/cases/model/`` and are written again by
 
 The parameters and the simulations they come from are listed below. The
 block simulations (``benches/model/blocks.sp``) raise bias_en at 0.5 us and
-pass_en at 0.85 us, the spacing of the wake bench at 20 MHz, and time every
+pass_en at 0.75 us, the spacing of the wake bench at 20 MHz, and time every
 figure from the dvdd edge of its enable.
 
 =================  ====  =====================================================================================
@@ -136,10 +136,10 @@ figures from the model under ``rtl/wake_seq.sv``. The wake is at 1 mA and
 ==========  ==========  ===============  =====  ===============  ====================
 Corner      Model wake  Transistor wake  Error  Model rejection  Transistor rejection
 ==========  ==========  ===============  =====  ===============  ====================
-tt_3v3_27   0.608 us    0.646 us         6.0%   78.2 dB          78.0 dB
-ss_3v0_m40  0.709 us    0.749 us         5.4%   77.1 dB          77.1 dB
-ff_3v6_85   0.533 us    0.558 us         4.6%   76.7 dB          76.7 dB
-ss_3v0_85   0.731 us    0.759 us         3.6%   75.9 dB          75.8 dB
+tt_3v3_27   0.438 us    0.481 us         9.0%   78.2 dB          78.0 dB
+ss_3v0_m40  0.599 us    0.644 us         7.0%   77.1 dB          77.1 dB
+ff_3v6_85   0.361 us    0.387 us         6.9%   76.7 dB          76.7 dB
+ss_3v0_85   0.625 us    0.657 us         4.9%   75.9 dB          75.8 dB
 ==========  ==========  ===============  =====  ===============  ====================
 
 The block figures of the same run are listed below.
@@ -147,22 +147,23 @@ The block figures of the same run are listed below.
 ==========  ===========  ========  ================  ===========
 Corner      ref_start_s  ramp_s    release_settle_s  track_tau_s
 ==========  ===========  ========  ================  ===========
-tt_3v3_27   41 ns        141 ns    260 ns            37 ns
-ss_3v0_m40  49 ns        212 ns    361 ns            48 ns
-ff_3v6_85   34 ns        91 ns     185 ns            28 ns
-ss_3v0_85   66 ns        136 ns    384 ns            66 ns
+tt_3v3_27   41 ns        129 ns    190 ns            22 ns
+ss_3v0_m40  49 ns        187 ns    351 ns            50 ns
+ff_3v6_85   34 ns        87 ns     113 ns            11 ns
+ss_3v0_85   66 ns        142 ns    378 ns            64 ns
 ==========  ===========  ========  ================  ===========
 
 The same figures at the three sign-off corners come out of
 ``signoff run signoff/regulator.toml``, whose row model_wake holds them. That
 run was not made for this parameter set.
 
-The model's wake is 25 to 40 ns shorter than the transistors' at the four
+The model's wake is 26 to 45 ns shorter than the transistors' at the four
 corners, although the lag is fitted to the block simulation's settling.
 Where the difference arises was not traced.
 
 With the ramp capacitor drawn 50 um on a side instead of 25 um, a run of
 ``benches/model/blocks.sp`` by hand at ss_3v0_m40 (blocks as schematics,
-ea_core extracted) gave a ramp_s of 0.95 us instead of 0.21 us and a
+ea_core extracted), made before the gate preset and the two-cycle HOLD,
+gave a ramp_s of 0.95 us instead of 0.21 us and a
 release_settle_s of 1.57 us. The model's wake with those figures grew from
 0.71 us to 1.87 us.
