@@ -588,3 +588,104 @@ review: boost_loop with mismatch or at the crossings,
 load_step with mismatch at the other crossings, psrr and ipd with
 mismatch, the detector's fast ramps at other corners, and a load step
 during the wake.
+
+1.7 Review of the fast wake
+==========================================================================
+
+The wake was rebuilt for 1 us. bias_en and amp_en follow en through one
+gate, and only the release is counted after the synchroniser. The soft
+start charges vref_ss with a constant current, copies of that current
+carry the ramp's share of Cc and of Cout, a comparator ends the ramp just
+under vref and a latch then closes a 5.2 kOhm path from vref. Before the
+release the pass gate waits at conduction on a replica, and the boost's
+bias starts with bias_en. P1 and P2 come from the reading of the plan's
+section on this change. W1 to W4 were reported by one reviewer who had no
+part in the change. That reviewer read the specification, the plan and
+the blocks and ran concrete cases at ss_3v0_m40 nominally, on the
+commits before the gate preset and the two-cycle HOLD (release 0.35 us
+after en at 20 MHz), with ea_core extracted and the other blocks from
+their schematics. The failing-case figures are those of the review's
+runs. The rows named in the test column are judged by ``signoff run
+signoff/regulator.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - P1
+     - en to pass_en planned at 0.45 us needs 0.57 to 0.77 us when the
+       bias and the amplifier wait for the synchroniser and for each
+       other.
+     - the 1 us wake does not add up
+     - bias_en and amp_en rise with en. pass_en follows the synchroniser
+       and a HOLD of two cycles, 0.25 us after en at 20 MHz, and the
+       reference, the amplifier's bias and the gate preset settle in that
+       time.
+     - rows wake, wake_fast and wake_mismatch. The wake bench prints
+       t_bias_us, t_amp_us and t_pass_us.
+   * - P2
+     - A 0.3 us ramp slews the loop, because Cc needs about 30 uA at
+       4 V/us. The gate's fall from vdd adds 0.12 us, the boost fights
+       the ramp, and a ramp current left on at the clamp lifts vout
+       through vref's 1 kOhm.
+     - the 1 us wake slews or overshoots
+     - Copies of the ramp current supply Cc (into comp) and Cout (into
+       vout), so the amplifier does not slew. The gate is preset at
+       conduction. The boost's mirror inputs and fb_copy are held during
+       the ramp. The latch cuts the ramp current before the landing path
+       to vref closes, so no current flows into vref.
+     - rows wake, wake_overshoot, wake_dip and function. Failure notes
+       24 to 26.
+   * - W1
+     - The model bench at ss_3v0_m40 stopped with "Too few parameters for
+       subcircuit type pass_stage", because ``benches/model/blocks.sp``
+       kept the old ports, so model_wake gave no figure.
+     - breaks model_wake at every corner
+     - The block bench uses the new ports and times the ramp, and the
+       model follows a linear ramp with a fitted lag (doc/model.rst).
+     - row model_wake at the three corners.
+   * - W2
+     - The new row wake_dip was missed in every run, 11.8 mV at 1 mA and
+       27.8 mV at ff_3v6_85, with 36.3 mV and 23.9 mV of overshoot at
+       ff_3v6_85 with no load. The comparator trips while vout is still
+       about 35 mV under its final value, and the ramp and both copies
+       stop at once.
+     - misses a project row, margin only against the specification
+     - Not repaired. Twelve variants are in failure note 27, and none held
+       10 mV at the three corners. The row is open in the list of
+       pending rows with the sign-off figures.
+     - row wake_dip at every corner.
+   * - W3
+     - The datasheet still gave BIAS, AMP and RELEASE of 12, 8 and 36
+       cycles and a wake of 2.07 to 2.51 us.
+     - misleads the host
+     - The datasheet's wake section and tables were written again from
+       the sign-off run.
+     - read.
+   * - W4
+     - With the sequencer at 10 MHz, the bottom of the clock range,
+       pass_en came 0.70 us after en and the wake took 1.094 us.
+     - the 1 us wake holds over part of the clock range only
+     - HOLD is two cycles, so pass_en comes 0.50 us after en at 10 MHz.
+     - row wake_slow_clock, the wake at 10 MHz, every corner.
+
+The review found these sound, nominally, at ss_3v0_m40. en dropped for
+50 ns in HOLD and in the ramp, for 100 ns just after the trip and for
+20 ns just before ready each gave a clean restart, with vout never above
+its final value and ready after the 1% point. A vdd dip to 1.6 V or to
+0 V with 1 us edges during the ramp stopped the release and ran it again
+cleanly. A 5 mA step in 100 ns during the ramp, either way, left vout
+within 1.2025 V. At 21 MHz ready came 174 ns after the 1% point at 1 mA
+and 122 ns after it at 5 mA. With every enable held high from time 0, as
+in the dc_out, iq, loop and psrr benches, the latch came up set and
+vref_ss at 0.600 V at the three corners. A 5 mA step applied at the ready
+edge from no load fell to 1.031 V, which is the open item of finding B4.
+The review did not run mismatch samples, wake cases at tt_3v3_27, restarts
+at ff_3v6_85, vdd dips with 50 ns edges, or the noise, psrr, loop and
+load_step benches. The gate preset, the kicks on the boost's bias and the
+two-cycle HOLD came after the review and were not reviewed.

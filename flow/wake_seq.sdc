@@ -17,9 +17,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # Asynchronous clear
-# rst_n, en and vdd_ok reach only the clear pins, through clear_n. They are
-# asynchronous in use, and the budget below times recovery and removal at every
-# flop so that the clear net is buffered within a cycle. A release that misses
+# rst_n, en and vdd_ok reach the clear pins through clear_n, and rst_n and en
+# also reach bias_en and amp_en through one gate. They are asynchronous in
+# use, and the budget below times recovery and removal at every flop so that
+# the clear net is buffered within a cycle, and the path to the enables
+# within half a cycle with the output delay. A release that misses
 # it is still safe, because at release only sync[0] holds D different from Q,
 # and sync[1] resynchronises it.
 set clear_ports [get_ports {rst_n en vdd_ok}]
