@@ -85,10 +85,10 @@ extract: layout
 sim: rtl layout
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || \
 	  { echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
-	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 -j 1 --out build/sim
-	$(PYTHON) scripts/plot_wake.py build/sim/spec/wake/$(CORNER)_iload_0.001/wake.txt \
-	  build/wake_$(CORNER).png --title "wake at $(CORNER), 1 mA, transistors"
-	@echo "wake plot: build/wake_$(CORNER).png"
+	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 -j 1 --out build/sim; status=$$?; \
+	  $(PYTHON) scripts/plot_wake.py build/sim/spec/wake/$(CORNER)_iload_0.001/wake.txt \
+	    build/wake_$(CORNER).png --title "wake at $(CORNER), 1 mA, transistors" || exit 1; \
+	  echo "wake plot: build/wake_$(CORNER).png"; exit $$status
 
 # ---------------------------------------------------------------------------
 # Review corners, outside CI
