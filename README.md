@@ -1,7 +1,7 @@
 # buttress-ldo
 
 buttress-ldo is a 1.2 V, 5 mA low-dropout regulator hard macro for IHP
-SG13G2 that wakes to within 1% of its final output in 3 us. It supplies the
+SG13G2 that wakes to within 1% of its final output in under 1 us. It supplies the
 transimpedance front end of a burst-mode optical receiver, which is powered
 down between bursts. It runs from 3.0 to 3.6 V over -40 to 85 C with sg13_hv
 devices, and has no trim.
@@ -9,9 +9,12 @@ devices, and has no trim.
 The error amplifier is a PMOS-input folded cascode sized by the gm/Id method.
 The loop is compensated by a capacitor from vout into the amplifier's
 folding node (cascode compensation), so the pass gate carries no capacitor
-to vout and follows vdd. A clocked sequencer steps the bias, the amplifier
-and the pass gate release, and a soft start ramps the amplifier's reference
-input at release so that vout rises without overshoot.
+to vout and follows vdd. The bias and the amplifier start with the enable,
+and a clocked sequencer releases the pass gate two cycles after it has
+synchronised the enable. A soft start then charges the amplifier's
+reference input as a linear ramp that ends on vref, and copies of the ramp
+current supply the ramp's share of the compensation and output
+capacitors, so the loop tracks the ramp without slewing.
 
 ## 1 Block diagram
 
@@ -23,17 +26,26 @@ every other block is on vdd.
  +----------+  level_up  +----------+ iref 10 uA +------------------------+
  | wake_seq |--bias_en-->| ref_beta |----------->| ea_core                |
  | d_cosim  |--amp_en--->+----------+            |  bias_cascode, ea_fc   |
- | 20 MHz   |--pass_en-------------+             |  inp=vref_ss inn=fb    |
- |          |<-en, rst_n           v             +--out(gate)---comp------+
- |          |--> ready      +------------+             |          ^
- |          |     vref ---->| soft_start |--vref_ss    v          |
+ | 20 MHz   |                 | iramp 3 uA       |  inp=vref_ss inn=fb    |
+ |          |--pass_en---+    v                  +--out(gate)---comp------+
+ |          |<-en, rst_n |  +------------+             |          ^
+ |          |--> ready   +->| soft_start |--Cc copy--------------->+
+ |          |     vref ---->| ramp       |--vref_ss    v          |
  |          |               +------------+   +--------------------|----+
- |          |                                | pass_stage: pass PMOS,  |
+ |          |                 Cout copy ---->| pass_stage: pass PMOS,  |
  |          |                                | gate damping, divider,  |--> vout
  |          |  level_down  +----------+      | Cc vout->comp, Cout,    |
  |          |<--vdd_ok-----| vdd_good |<-en  | load-edge boost         |
  +----------+              +----------+      +-------------------------+
 ```
+
+bias_en and amp_en follow en and rst_n through one gate of the sequencer.
+pass_en follows two clock cycles after the synchroniser, and until then
+the soft start's Cc copy pulls the gate down onto a replica of half the
+pass device, so the gate waits at conduction. At pass_en the soft start
+charges vref_ss with 3 uA (iramp) into 0.94 pF, a comparator ends the
+ramp just under vref, and a latch then joins vref_ss to vref through
+5.2 kOhm.
 
 ref_beta also sends 1 uA (ibst) to the load-edge boost in pass_stage. The
 boost is a dead-zone pair that compares vref_ss with a copy of fb, which
@@ -43,9 +55,9 @@ load edge is corrected faster than the amplifier's 20 uA output can slew
 the gate.
 
 vdd_good compares a divided vdd with vref while en is high and drives
-vdd_ok low below its threshold, which clears the sequencer as en does. A
-supply dip with the regulator enabled therefore runs the whole wake again,
-soft start included, once vdd is back.
+vdd_ok low below its threshold, which clears the sequencer's counted
+states as en does. A supply dip with the regulator enabled therefore runs
+the release again, soft start included, once vdd is back.
 
 The blocks are hand-written SPICE subcircuits in `circuits/`, one a file.
 `ldo.sp` joins the analog blocks and `ldo_top.sp` adds the sequencer
