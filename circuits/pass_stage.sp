@@ -14,11 +14,12 @@ xpull   gate    bias_en  vdd  vdd  sg13_hv_pmos w=4u l=0.5u ng=1    $ power-down
 xdis    vout    pass_en_b vss vss  sg13_hv_nmos w=2u l=0.5u ng=1    $ empties 60 pF within a few us
 
 * gate preset
-* Between bias_en and pass_en the soft start's Cc copy pulls comp, and so
-* the gate, down through the amplifier's output cascode. The replica diode
-* takes that pull, so the gate waits at conduction, with the pass device
-* carrying about twice the copy current into xdis (vout under 60 mV), and
-* vout follows the ramp from its first nanoseconds.
+* Between bias_en and pass_en an eighth of the soft start's Cc copy pulls
+* comp, and so the gate, down through the amplifier's output cascode. The
+* replica diode takes that pull, so the gate waits at conduction with the
+* pass device carrying about twice the pull into xdis, and vout follows
+* the ramp from its first nanoseconds. vout sits within 10 mV of vss at
+* release.
 xrep    rep     rep      vdd  vdd  sg13_hv_pmos w=50u l=0.5u ng=5   $ half the pass device
 xrep_sw rep     pass_en  gate vdd  sg13_hv_pmos w=10u l=0.4u ng=1   $ switch only, the replica is off the gate after release
 

@@ -26,12 +26,13 @@ xcap     vref_ss  vss      cap_cmim w=25u l=25u                       $ 0.94 pF,
 
 * Cc share: comp takes Cc dvout/dt = 2 Cc/Cramp times the ramp current. 18
 * units, not the 14 of the capacitor ratio, because the amplifier's input
-* and the comparator add about 0.2 pF to vref_ss.
-xcopy    ncan     pbias    vdd   vdd  sg13_hv_pmos w=2u l=1u ng=1     $ one unit
+* and the comparator add about 0.2 pF to vref_ss. Before release only an
+* eighth of the copy runs, which sets the gate preset in pass_stage.
+xcopy    copy     pbias    vdd   vdd  sg13_hv_pmos w=2u l=1u ng=1     $ one unit
+xcopy_sw ncan     ramp_b   copy  vdd  sg13_hv_pmos w=2u l=0.4u ng=1   $ switch only
+xcopy_hold ncan   pbias    vdd   vdd  sg13_hv_pmos w=0.5u l=2u ng=1   $ an eighth of a unit
 xcan_d   ncan     ncan     vss   vss  sg13_hv_nmos w=2u l=1u ng=1
 xcancel  comp     ncan     vss   vss  sg13_hv_nmos w=36u l=1u ng=18   $ 18 units, 0.3 V at comp keeps it saturated
-* Runs from bias_en too: while the gate is held at vdd it parks comp low,
-* so the gate falls at the full copy current the moment it is released.
 xcan_off ncan     charge_b vss   vss  sg13_hv_nmos w=2u l=0.45u ng=1  $ switch only
 
 * Cout share: 2 (Cout + Cload)/Cramp, about 110 units for 60 pF

@@ -23,7 +23,7 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan and placement
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 15
 export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
