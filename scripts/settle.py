@@ -123,6 +123,7 @@ def settle(wave):
         "vout_ready_v": value_at(time, vout, t_ready),
         "overshoot_mv": overshoot * 1e3,
         "rise_dip_mv":  rise_dip(time, vout, final, t_en) * 1e3,
+        "ready_margin_us": (t_ready - t_settle) * 1e6,
         "vout_final_v": final,
     }
 

@@ -56,6 +56,9 @@ def test_ready_before_and_after_settling_differ():
     late = measure("exponential_ready_late.txt")
     assert early["t_wake_us"] == pytest.approx(late["t_wake_us"])
     assert early["vout_ready_v"] < 1.2 * 0.99 < late["vout_ready_v"]
+    # settles at 1.921 us: ready at 1.51 us is 0.411 us early, at 2.51 us 0.589 us late
+    assert early["ready_margin_us"] == pytest.approx(1.51 - 1.921, abs=2e-3)
+    assert late["ready_margin_us"] == pytest.approx(2.51 - 1.921, abs=2e-3)
 
 
 def test_overshoot_settles_from_above():
@@ -84,7 +87,8 @@ def test_main_prints_figures(tmp_path, capsys):
     shutil.copy(CASES / "exponential_ready_late.txt", tmp_path / settle.FILE_NAME)
     assert settle.main(["settle.py", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"t_wake_us", "vout_ready_v", "overshoot_mv", "rise_dip_mv", "vout_final_v"}
+    assert set(printed) == {"t_wake_us", "vout_ready_v", "overshoot_mv", "rise_dip_mv", "ready_margin_us",
+                            "vout_final_v"}
     assert float(printed["t_wake_us"]) == pytest.approx(1.711, abs=2e-3)
 
 
