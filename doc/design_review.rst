@@ -687,5 +687,64 @@ vref_ss at 0.600 V at the three corners. A 5 mA step applied at the ready
 edge from no load fell to 1.031 V, which is the open item of finding B4.
 The review did not run mismatch samples, wake cases at tt_3v3_27, restarts
 at ff_3v6_85, vdd dips with 50 ns edges, or the noise, psrr, loop and
-load_step benches. The gate preset, the kicks on the boost's bias and the
-two-cycle HOLD came after the review and were not reviewed.
+load_step benches.
+
+The gate preset, the kicks on the boost's bias and the two-cycle HOLD came
+after that review, and a second reviewer who had no part in them ran
+concrete cases on them (commit 485e650 and the three commits after it,
+before the preset was cut to an eighth of the copy). That reviewer
+measured the discharge switch's current with a probe in a copy of
+pass_stage and ran nominal and mismatch cases at ff_3v6_85 with no load,
+where the pass device is strongest. Its three faults are W5 to W7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W5
+     - Wake at ff_3v6_85 with no load: the preset left the pass device
+       carrying 131 to 142 uA into xdis and vout at 0.12 V at release,
+       and vout peaked at 1.281 V nominally and at 1.262 to 1.326 V over
+       six mismatch samples, one above the 1.32 V that the load rows
+       allow the front end. vout reached 134 to 154 mV during HOLD.
+     - margin only against the rows, one sample above the load's
+       maximum
+     - Only an eighth of the Cc copy runs before release, so the preset
+       current is a few uA and vout is within 10 mV of vss at release
+       (failure note 28).
+     - rows wake_overshoot and ready_after_settle at no load and 1 mA,
+       every corner, and ready_after_settle_mismatch, ten samples at
+       ff_3v6_85 with no load.
+   * - W6
+     - In the same case ready rose before vout was within 1% in four of
+       six mismatch samples, by 52 to 124 ns, and nominally after en low
+       for 50 or 100 ns and after a vdd dip to 1.6 V, because vout swung
+       low after the overshoot.
+     - misleads the host
+     - As W5, and ready's margin over the 1% point is now a figure of
+       the wake bench.
+     - rows ready_after_settle and ready_after_settle_mismatch. The
+       restart and dip cases were run in the review only.
+   * - W7
+     - The datasheet in the reviewer's clone still gave the old sequence.
+     - misleads the host
+     - The clone predates the datasheet's rewrite (W3). No further change.
+     - read.
+
+The second review found these sound. With three mismatch samples each,
+dc_out kept boost_down_v and boost_up_v at 0.080 to 0.140 V at
+ss_3v0_m40 and ff_3v6_85 after the kicks. load_step at ss_3v0_m40 gave
+1.2737 V and 1.114 V, with ring rows at 1.1994 and 1.1995 V. ipd at
+ff_3v6_85 was 0.0054 uA from vdd. At 21 MHz with the shortest release
+(pass_en 0.235 us after en, because vdd_ok frees the synchroniser 38 to
+40 ns after en) the wake at ss_3v0_m40 was 0.587 to 0.689 us over three
+samples and ready came at least 118 ns after the 1% point. It did not run
+mismatch for the preset at ss_3v0_m40 and tt_3v3_27, a dip to 0 V,
+load_step at ff_3v6_85, boost_loop, loop, psrr, noise, iq, or the 10 MHz
+wake. The cut of the preset to an eighth of the copy came after this
+review and was not reviewed.

@@ -480,3 +480,27 @@ names a corner outside the locked three.
     while the ramp ends, which needs a ramp end that tracks it. The row
     wake_dip stays open in the list of pending rows with the kept
     variant's figures.
+
+28. **Preset current and the wake with no load.** The first gate preset
+    let the whole Cc copy (18 units) pull comp before the release, and the
+    half-size replica then let the pass device carry 131 to 142 uA into
+    the discharge switch at ff_3v6_85, so vout sat at 0.12 V at release.
+    With no load the pass device can only stop sourcing, and the wake at
+    that corner overshot to 1.281 V nominally and 1.262 to 1.326 V over
+    six mismatch samples, after which vout drained on the divider alone and
+    ready rose before vout was within 1% in four of the six (design
+    review, W5 and W6). Only an eighth of the copy now runs before the
+    release, which leaves vout within 10 mV of vss at release at the three
+    corners and the nominal overshoot at ff_3v6_85 with no load at
+    65 mV. A Cout copy cut to 85 units, so that the pass device would
+    always source part of the ramp, made that overshoot worse (86 mV), and
+    was not kept. The wake bench now prints ready's margin over the 1%
+    point, and rows hold it at no load and 1 mA and over ten samples at
+    ff_3v6_85 with no load.
+
+    The amplifier's own start still pulls the gate down for about 100 ns
+    after bias_en, because vbn_cas settles before vbp_cas, and vout then
+    rises to 50 mV at 1 mA and 154 mV with no load at ff_3v6_85 before the
+    discharge switch brings it back, all before the release. Holding the
+    gate at vdd over that time would leave the preset too little time at
+    20 MHz, and this is not repaired.
