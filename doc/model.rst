@@ -136,10 +136,10 @@ figures from the model under ``rtl/wake_seq.sv``. The wake is at 1 mA and
 ==========  ==========  ===============  =====  ===============  ====================
 Corner      Model wake  Transistor wake  Error  Model rejection  Transistor rejection
 ==========  ==========  ===============  =====  ===============  ====================
-tt_3v3_27   0.438 us    0.481 us         9.0%   78.2 dB          78.0 dB
-ss_3v0_m40  0.599 us    0.644 us         7.0%   77.1 dB          77.1 dB
-ff_3v6_85   0.361 us    0.387 us         6.9%   76.7 dB          76.7 dB
-ss_3v0_85   0.625 us    0.657 us         4.9%   75.9 dB          75.8 dB
+tt_3v3_27   0.446 us    0.512 us         12.9%  78.2 dB          78.0 dB
+ss_3v0_m40  0.574 us    0.627 us         8.4%   77.1 dB          77.1 dB
+ff_3v6_85   0.385 us    0.393 us         2.1%   76.7 dB          76.7 dB
+ss_3v0_85   0.657 us    0.689 us         4.6%   75.9 dB          75.8 dB
 ==========  ==========  ===============  =====  ===============  ====================
 
 The block figures of the same run are listed below.
@@ -147,19 +147,22 @@ The block figures of the same run are listed below.
 ==========  ===========  ========  ================  ===========
 Corner      ref_start_s  ramp_s    release_settle_s  track_tau_s
 ==========  ===========  ========  ================  ===========
-tt_3v3_27   41 ns        129 ns    190 ns            22 ns
-ss_3v0_m40  49 ns        187 ns    351 ns            50 ns
-ff_3v6_85   34 ns        87 ns     113 ns            11 ns
-ss_3v0_85   66 ns        142 ns    378 ns            64 ns
+tt_3v3_27   41 ns        129 ns    199 ns            24 ns
+ss_3v0_m40  49 ns        186 ns    327 ns            44 ns
+ff_3v6_85   34 ns        87 ns     137 ns            17 ns
+ss_3v0_85   66 ns        142 ns    410 ns            71 ns
 ==========  ===========  ========  ================  ===========
 
 The same figures at the three sign-off corners come out of
 ``signoff run signoff/regulator.toml``, whose row model_wake holds them. That
 run was not made for this parameter set.
 
-The model's wake is 26 to 45 ns shorter than the transistors' at the four
+The model's wake is 8 to 66 ns shorter than the transistors' at the four
 corners, although the lag is fitted to the block simulation's settling.
-Where the difference arises was not traced.
+The largest gap, at tt_3v3_27, is where the transistors' vout falls back
+by about 24 mV when the ramp ends (failure note 27), which the model does
+not follow, so the transistor wake leaves the 1% band later. That corner
+holds model_wake with 2.1% to spare.
 
 With the ramp capacitor drawn 50 um on a side instead of 25 um, a run of
 ``benches/model/blocks.sp`` by hand at ss_3v0_m40 (blocks as schematics,
