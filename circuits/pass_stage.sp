@@ -22,6 +22,7 @@ xdis    vout    pass_en_b vss vss  sg13_hv_nmos w=2u l=0.5u ng=1    $ empties 60
 * release.
 xrep    rep     rep      vdd  vdd  sg13_hv_pmos w=50u l=0.5u ng=5   $ half the pass device
 xrep_sw rep     pass_en  gate vdd  sg13_hv_pmos w=10u l=0.4u ng=1   $ switch only, the replica is off the gate after release
+xrep_off rep    pass_en_b vdd vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1  $ switch only, holds the idle replica off
 
 * divider, 80 kOhm, fb = vout / 2
 xrt1    vout    rt       vss       rppd w=1u l=76u                  $ 1 um wide for 0.35% 3-sigma ratio

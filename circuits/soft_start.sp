@@ -30,6 +30,7 @@ xcap     vref_ss  vss      cap_cmim w=25u l=25u                       $ 0.94 pF,
 * eighth of the copy runs, which sets the gate preset in pass_stage.
 xcopy    copy     pbias    vdd   vdd  sg13_hv_pmos w=2u l=1u ng=1     $ one unit
 xcopy_sw ncan     ramp_b   copy  vdd  sg13_hv_pmos w=2u l=0.4u ng=1   $ switch only
+xcopy_off copy    ramp     vdd   vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch only
 xcopy_hold ncan   pbias    vdd   vdd  sg13_hv_pmos w=0.5u l=2u ng=1   $ an eighth of a unit
 xcan_d   ncan     ncan     vss   vss  sg13_hv_nmos w=2u l=1u ng=1
 xcancel  comp     ncan     vss   vss  sg13_hv_nmos w=36u l=1u ng=18   $ 18 units, 0.3 V at comp keeps it saturated
@@ -43,7 +44,7 @@ xfill_off fill    ramp     vdd   vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch o
 * ---------------------------------------------------------------------------
 * End of the ramp
 * ---------------------------------------------------------------------------
-* fill and tail are held while their sources are off, because a node left
+* fill, copy and tail are held while their sources are off, because a node left
 * between off devices stopped the operating point of the benches that hold
 * every enable high.
 * The reference side is 1.5 times wider, so the comparator trips 10 to 12 mV
