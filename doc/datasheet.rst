@@ -216,10 +216,10 @@ RELEASE  12      and pass_en               soft start ramps vout to 1.2 V
 READY    \-      and ready                 regulating
 =======  ======  ========================  =============================================
 
-Before the release the soft start's Cc copy already pulls the amplifier's
-folding node down, and a replica of half the pass device takes that pull,
-so the pass gate waits at conduction. vout then sits under 60 mV on the
-discharge switch. At pass_en the soft start charges vref_ss with 3 uA from
+Before the release an eighth of the soft start's Cc copy already pulls the
+amplifier's folding node down, and a replica of half the pass device takes
+that pull, so the pass gate waits at conduction and vout is within 10 mV of
+vss at release. At pass_en the soft start charges vref_ss with 3 uA from
 ref_beta into 0.94 pF, and vout follows the ramp at twice its slope. The
 ramp takes 87 ns at ff_3v6_85, 129 ns at tt_3v3_27 and 187 ns at
 ss_3v0_m40 (ramp_s of the model's parameter files, ``make model-params``).
@@ -244,9 +244,11 @@ Wake to 1%, 1 mA                       ss_3v0_m40    tt_3v3_27     ff_3v6_85
 
 The wake curve below is the plot that ``make sim CORNER=ss_3v0_m40`` draws
 (transistors with the sequencer in d_cosim, core extracted), committed as
-doc/img/wake.png. vout is not monotonic in two places. Before the release
-it rises to about 50 mV while the amplifier starts and the gate settles on
-its replica, with the discharge switch on. When the ramp ends, the ramp
+doc/img/wake.png. vout is not monotonic in two places. About 100 ns after
+en it rises to about 50 mV at 1 mA, and to 154 mV with no load at
+ff_3v6_85, while the amplifier's bias starts and pulls the gate down,
+and the discharge switch then brings it back before the release (failure
+note 28). When the ramp ends, the ramp
 current and its copies stop at once and vout falls back by 10.5 mV at
 ss_3v0_m40, 21.5 mV at tt_3v3_27 and 36.1 mV at ff_3v6_85 before its final
 approach, where it also overshoots by 18 mV (rows wake_dip, open, and

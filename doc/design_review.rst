@@ -727,7 +727,9 @@ where the pass device is strongest. Its three faults are W5 to W7.
        low after the overshoot.
      - misleads the host
      - As W5, and ready's margin over the 1% point is now a figure of
-       the wake bench.
+       the wake bench. The first CI run still found ready 83 ns early in
+       one of ten samples, and RELEASE was lengthened to 16 cycles
+       (failure note 29).
      - rows ready_after_settle and ready_after_settle_mismatch. The
        restart and dip cases were run in the review only.
    * - W7

@@ -504,3 +504,12 @@ names a corner outside the locked three.
     discharge switch brings it back, all before the release. Holding the
     gate at vdd over that time would leave the preset too little time at
     20 MHz, and this is not repaired.
+
+29. **ready before the 1% point with no load.** In the first clean-clone
+    CI run of this sequence, the row ready_after_settle_mismatch found
+    ready 83 ns before vout was within 1% in sample 2 of ten at ff_3v6_85
+    with no load, and early in three samples. There vout overshoots by up
+    to about 65 mV at the end of the ramp (failure note 28), and with no
+    load only the 15 uA divider brings it back into the band. RELEASE now
+    lasts 16 cycles instead of 12, so ready rises 1.05 us after en at
+    20 MHz instead of 0.85 us, while the wake to 1% is unchanged.

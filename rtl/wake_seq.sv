@@ -6,7 +6,7 @@
 
 module wake_seq #(
     parameter int HOLD_CYCLES    = 2,
-    parameter int RELEASE_CYCLES = 12
+    parameter int RELEASE_CYCLES = 16
 ) (
     input  logic clk,
     input  logic rst_n,

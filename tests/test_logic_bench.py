@@ -185,7 +185,7 @@ def test_logic_clean_rtl(tmp_path, capsys):
 
 @pytest.mark.parametrize("old, new, message", [
     ("HOLD_CYCLES    = 2", "HOLD_CYCLES    = 3", "HOLD lasted 3.00 cycles, not 2"),
-    ("RELEASE_CYCLES = 12", "RELEASE_CYCLES = 2", "ready high with vout"),
+    ("RELEASE_CYCLES = 16", "RELEASE_CYCLES = 2", "ready high with vout"),
     ("assign amp_en  = bias_en;", "assign amp_en  = bias_en & vdd_ok;", "illegal output code 0001"),
     ("assign clear_n = rst_n & en & vdd_ok;", "assign clear_n = rst_n & en;", "while vdd_ok is low"),
 ])

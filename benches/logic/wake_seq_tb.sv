@@ -11,7 +11,7 @@ module wake_seq_tb;
     // -----------------------------------------------------------------------
 
     localparam int  HOLD_CYCLES    = 2;
-    localparam int  RELEASE_CYCLES = 12;
+    localparam int  RELEASE_CYCLES = 16;
     localparam real BAND           = 0.01;
     localparam real SAMPLE_NS      = 5.0;
     localparam real SETTLE_NS      = 2500.0;

@@ -126,9 +126,9 @@ Load edges faster than 100 ns and vdd edges faster than 1 us are outside
 the rows, and the datasheet states both limits as host conditions.
 
 The four planted faults are each caught: discharge_polarity (a swapped
-discharge gate, caught by iq), soft_start_length (the soft start's
-resistor drawn at the wrong length, which also moves the model's wake,
-caught by wake), sync_skip (the sequencer taking en from the first
+discharge gate, caught by iq), ramp_capacitor (the soft start's ramp
+capacitor drawn four times too large, which also moves the model's wake,
+caught by wake_fast), sync_skip (the sequencer taking en from the first
 synchroniser stage, caught by logic_bench) and mirror_drain (a top mirror device drawn onto
 the wrong drain in the layout, caught by LVS in `signoff/ea_core.toml`).
 
