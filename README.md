@@ -67,60 +67,73 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file.
 
 The table gives the worst figure of each row over the corners that the row
 names, with the corner where it occurs. The figures come from
-`signoff run signoff/regulator.toml` on commit 83d5828, which ends SIGNOFF
-OPEN with one row open, boost_peaking (`signoff/pending`). `signoff run
-signoff/ea_core.toml` ends SIGNOFF PASS. Every bench simulates the error
-amplifier core as extracted from its layout and the other blocks from
-their schematics with estimated wire loads. The corners are tt_3v3_27,
-ss_3v0_m40 and ff_3v6_85. The datasheet (`doc/datasheet.rst`) gives the
-least, typical and greatest figures.
+`signoff run signoff/regulator.toml` in the clean-clone CI run of commit
+ebdf719, which ends SIGNOFF OPEN with two rows open, wake_dip and
+boost_peaking (`signoff/pending`). `signoff run signoff/ea_core.toml` ends
+SIGNOFF PASS. Every bench simulates the error amplifier core as extracted
+from its layout and the other blocks from their schematics with estimated
+wire loads. The corners are tt_3v3_27, ss_3v0_m40 and ff_3v6_85. The
+datasheet (`doc/datasheet.rst`) gives the least, typical and greatest
+figures.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| vout, 0 and 5 mA, mean +- 3 sigma of 20 samples | 1.164 to 1.236 V | 1.1883 to 1.2116 V | ff_3v6_85 | extracted core |
+| vout, 0 and 5 mA, mean +- 3 sigma of 20 samples | 1.164 to 1.236 V | 1.1859 to 1.2117 V | ff_3v6_85 | extracted core |
 | iq, no load | at most 120 uA | 103.8 uA | tt_3v3_27 | extracted core |
-| ipd, power-down | at most 1 uA | 0.0045 uA | ff_3v6_85 | extracted core |
-| wake, 1 mA, sequencer acting | at most 3 us | 2.51 us | ss_3v0_m40 | extracted core |
-| loop_pm, 0 and 5 mA | at least 45 deg | 59.7 deg | ff_3v6_85, 0 mA | extracted core |
-| psrr at 10 kHz, 1 mA | at least 40 dB | 72.3 dB | ss_3v0_m40 | extracted core |
+| ipd, power-down | at most 1 uA | 0.0054 uA | ff_3v6_85 | extracted core |
+| wake, 1 mA, sequencer acting | at most 3 us | 0.627 us | ss_3v0_m40 | extracted core |
+| loop_pm, 0 and 5 mA | at least 45 deg | 59.5 deg | ff_3v6_85, 0 mA | extracted core |
+| psrr at 10 kHz, 1 mA | at least 40 dB | 77.1 dB | ff_3v6_85 | extracted core |
 | ea_gain | at least 60 dB | 80.7 dB | ff_3v6_85 | extracted core |
 | function_typical, vout at ready | 1.164 to 1.236 V | 1.199 V | tt_3v3_27 | extracted core |
-| function, vout at ready | 1.164 to 1.236 V | 1.198 V | ss_3v0_m40 | extracted core |
-| ref_start | at most 1 us | 0.44 us | ss_3v0_m40 | schematic |
-| model_wake, model against transistors | at most 15% | 0.87% | ff_3v6_85 | model |
+| function, vout at ready | 1.164 to 1.236 V | 1.1985 V | ss_3v0_m40 | extracted core |
+| ref_start | at most 1 us | 0.48 us | ss_3v0_m40 | schematic |
+| model_wake, model against transistors | at most 15% | 12.8% | tt_3v3_27 | model |
 | logic_bench, failures | 0 | 0 | (RTL) | RTL and model |
 | logic_reset, unknown outputs | 0 | 0 | (RTL) | RTL |
 | flow_violations, routing | 0 | 0 | (flow) | OpenROAD flow |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 25.9 ns, 0.10 ns | slow and fast libraries | OpenROAD flow |
-| iq_mismatch, mean + 3 sigma of 20 samples (project row) | at most 120 uA | 108.3 uA | tt_3v3_27 | extracted core |
-| wake_mismatch, 10 samples (project row) | at most 3 us | 2.54 us | ss_3v0_m40 | extracted core |
-| loop_gm (project row) | at least 10 dB | 13.9 dB | ff_3v6_85, 5 mA | extracted core |
-| wake_overshoot (project row) | at most 120 mV | under 0.001 mV | every corner | extracted core |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 19.1 ns, 0.10 ns | slow and fast libraries | OpenROAD flow |
+| iq_mismatch, mean + 3 sigma of 20 samples (project row) | at most 120 uA | 110.0 uA | tt_3v3_27 | extracted core |
+| wake_mismatch, 10 samples (project row) | at most 1 us | 0.746 us | ss_3v0_m40 | extracted core |
+| wake_fast, 1 mA (project row) | at most 1 us | 0.627 us | ss_3v0_m40 | extracted core |
+| wake_slow_clock, sequencer at 10 MHz (project row) | at most 1 us | 0.749 us | ss_3v0_m40 | extracted core |
+| wake_dip, fall of vout during the rise (project row) | at most 10 mV | 40.1 mV, open | ff_3v6_85 | extracted core |
+| wake_overshoot, no load and 1 mA (project row) | at most 120 mV | 59.6 mV | ff_3v6_85, no load | extracted core |
+| ready_after_settle, no load and 1 mA (project row) | at least 0 us | 0.278 us | ff_3v6_85, no load | extracted core |
+| ready_after_settle_mismatch, 10 samples, no load (project row) | at least 0 us | 0.117 us | ff_3v6_85 | extracted core |
+| loop_gm (project row) | at least 10 dB | 14.0 dB | ff_3v6_85, 5 mA | extracted core |
 | powerup_ramp, powerup_nodvdd (project rows) | at most 0.3 V | 0.4 mV | ff_3v6_85 | schematic |
-| ea_gain_mismatch, 10 samples (project row) | at least 60 dB | 80.0 dB | ff_3v6_85 | extracted core |
-| ref_ramp_start, 10 us vdd ramp (project row) | at most 8.3 us | 5.93 us | ss_3v0_m40 | schematic |
-| pd_comp_low, pd_fold_low (project rows) | at least -0.3 V | -0.019 V, -0.029 V | ff_3v6_85 | extracted core |
-| boost_down_rest, boost_up_rest, 20 samples (project rows) | at most 0.3 V | 0.148 V, 0.142 V | ff_3v6_85 | extracted core |
+| ea_gain_mismatch, 10 samples (project row) | at least 60 dB | 79.9 dB | ff_3v6_85 | extracted core |
+| ref_ramp_start, 10 us vdd ramp (project row) | at most 8.3 us | 5.94 us | ss_3v0_m40 | schematic |
+| pd_comp_low, pd_fold_low (project rows) | at least -0.3 V | -0.019 V, -0.031 V | ff_3v6_85 | extracted core |
+| boost_down_rest, boost_up_rest, 20 samples (project rows) | at most 0.3 V | 0.144 V, 0.144 V | ff_3v6_85 | extracted core |
 | load_release, 5 to 0 mA in 100 ns, 1 mA held (project row) | at most 1.32 V | 1.295 V | ff_3v6_85 | extracted core |
-| load_rise, 0 to 5 mA in 100 ns, 1 mA held (project row) | at least 1.08 V | 1.113 V | ff_3v6_85 | extracted core |
-| load_release_mismatch, load_rise_mismatch, 20 samples (project rows) | at most 1.32 V, at least 1.08 V | 1.305 V, 1.103 V | ss_3v0_m40 | extracted core |
+| load_rise, 0 to 5 mA in 100 ns, 1 mA held (project row) | at least 1.08 V | 1.112 V | ff_3v6_85 | extracted core |
+| load_release_mismatch, load_rise_mismatch, 20 samples (project rows) | at most 1.32 V, at least 1.08 V | 1.311 V, 1.098 V | ss_3v0_m40 | extracted core |
 | load_release_ring, load_rise_ring (project rows) | at least 1.19 V, at most 1.21 V | 1.1994 V, 1.1995 V | every corner | extracted core |
-| boost_peaking, boost held active (project row) | at most 6 dB | 13.4 dB, open | tt_3v3_27 | extracted core |
-| vdd_dip_peak, vdd to 0 V or 1.6 V and back in 1 us (project row) | at most 1.32 V | 1.1995 V | every corner | extracted core |
+| boost_peaking, boost held active (project row) | at most 6 dB | 14.0 dB, open | tt_3v3_27 | extracted core |
+| vdd_dip_peak, vdd to 0 V or 1.6 V and back in 1 us (project row) | at most 1.32 V | 1.302 V | ff_3v6_85, to 0 V | extracted core |
 | vdd_dip_return (project row) | 1.164 to 1.236 V | 1.1995 V | every corner | extracted core |
 | vdd_good_rise, vdd_good_fall (project rows) | at most 2.95 V, at least 2.3 V | 2.790 V, 2.439 V | ss_3v0_m40, ff_3v6_85 | schematic |
 | vdd_good_rise_mismatch, mean + 3 sigma of 10 samples (project row) | at most 2.98 V | 2.887 V | ss_3v0_m40 | schematic |
 | vdd_good_hysteresis, vdd_good_start (project rows) | at least 50 mV, at most 100 ns | 124 mV, 36 ns | ss_3v0_m40 | schematic |
-| wake_stretch (stretch) | at most 1 us | 2.51 us, missed | ss_3v0_m40 | extracted core |
-| ea_ugbw into 5 pF (stretch) | at least 3 MHz | 5.52 MHz | ss_3v0_m40 | extracted core |
+| wake_stretch (stretch) | at most 1 us | 0.627 us, met | ss_3v0_m40 | extracted core |
+| ea_ugbw into 5 pF (stretch) | at least 3 MHz | 5.51 MHz | ss_3v0_m40 | extracted core |
 
-No run of that sign-off needed ngspice's transient fallback for its
-operating point. The wake bench gives every node 1 TOhm to ground for
-that reason (failure note 22).
+The wake is 0.40 to 0.63 us over the three corners at 20 MHz, and ready
+rises 1.05 us after en. vout falls back by 14 to 40 mV when the soft
+start's ramp ends, which misses the project's 10 mV row wake_dip (failure
+note 27), and with no load it overshoots its final value by up to 60 mV.
+The restarted wake after a vdd dip to 0 V with no load peaks at 1.302 V,
+18 mV under the row's 1.32 V. No run of that sign-off needed ngspice's
+transient fallback for its operating point. The wake bench gives every
+node 1 TOhm to ground for that reason (failure note 22).
 
 Two items outside CI are open in `signoff/pending`: the load rows at slow
 MOS with wcs passives, 3.0 V, 85 C (`doc/corners.rst`), and 5 mA edges
 from and to no load, which the load rows do not hold (design review B4).
+The list also holds the load-transient mode and the drawing of pass_stage
+and ref_beta, which are not built yet.
 
 Load edges faster than 100 ns and vdd edges faster than 1 us are outside
 the rows, and the datasheet states both limits as host conditions.
@@ -164,21 +177,22 @@ except through `make test` and `signoff run`.
 | `make rtl` | the Icarus image of the sequencer for d_cosim | seconds |
 | `make test` | synthesis check of the RTL and the pytest suite | 7 s |
 | `make gmid` | gm/Id curves of the sg13_hv devices and the pass device table, plots in `doc/img/` | 2 s |
-| `make sim CORNER=...` | the sequenced wake at one corner, and its plot in `build/wake_CORNER.png` | 1 min 38 s |
+| `make sim CORNER=...` | the sequenced wake at one corner, at 20 and at 10 MHz, and the 20 MHz plot in `build/wake_CORNER.png` | not timed |
 | `make model-check CORNER=...` | the real-number model against the transistor wake at one corner, both wake times and the error | 3 min 19 s |
-| `make model-params` | the model's parameter files in `tests/cases/model/`, which the logic bench reads | 3 min 17 s |
+| `make model-params` | the model's parameter files in `tests/cases/model/`, which the logic bench reads | 8 min |
 | `make logic-bench`, `make reset-test` | the self-checking sequencer bench around the model, and the reset test | seconds |
 | `make flow` | the sequencer through the stock OpenROAD flow, with its violations and slack | not timed |
 | `make sweeps` | supply and load sweeps at the three corners, tables and plots in `doc/sweeps/` | 13 s |
 | `make corners` | the benches at the locked corners and ten crossings, table in `doc/corners.rst` | 18 min |
 | `make datasheet-plots` | the datasheet's curves in `doc/img/` | 1 min 27 s |
 | `make datasheet-table` | the datasheet's characteristics table from the last `make signoff` | under 1 s |
-| `make signoff` | `signoff run signoff/regulator.toml`, every row, mismatch samples and planted faults | 28 min |
+| `make signoff` | `signoff run signoff/regulator.toml`, every row, mismatch samples and planted faults | 21 min |
 
 The times are wall-clock times on 8 cores after `make layout`, which
 every target that simulates the regulator runs first. `make corners` and
-`make signoff` were timed while other simulations shared the cores, so
-alone they take less. `bash .ci/run` took 21 min 1 s on a clean clone of commit 81e40d3 with an empty HOME.
+`make model-params` were timed while other simulations shared the cores, so
+alone they take less. `bash .ci/run` took 21 min 48 s on a clean clone of
+commit ebdf719 with an empty HOME, with nothing else running.
 
 The error amplifier core is drawn by `layout/ea_core.py`, a KLayout script
 that places the kit's SG13_dev cells and wires them. `make layout` writes
