@@ -177,7 +177,7 @@ except through `make test` and `signoff run`.
 | `make rtl` | the Icarus image of the sequencer for d_cosim | seconds |
 | `make test` | synthesis check of the RTL and the pytest suite | 7 s |
 | `make gmid` | gm/Id curves of the sg13_hv devices and the pass device table, plots in `doc/img/` | 2 s |
-| `make sim CORNER=...` | the sequenced wake at one corner, at 20 and at 10 MHz, and the 20 MHz plot in `build/wake_CORNER.png` | not timed |
+| `make sim CORNER=...` | the sequenced wake at one corner, at 20 and at 10 MHz, and the 20 MHz plot in `build/wake_CORNER.png`; it draws the plot and then exits with signoff's status, so it fails while wake_dip is open | 3 min |
 | `make model-check CORNER=...` | the real-number model against the transistor wake at one corner, both wake times and the error | 3 min 19 s |
 | `make model-params` | the model's parameter files in `tests/cases/model/`, which the logic bench reads | 8 min |
 | `make logic-bench`, `make reset-test` | the self-checking sequencer bench around the model, and the reset test | seconds |
@@ -189,8 +189,8 @@ except through `make test` and `signoff run`.
 | `make signoff` | `signoff run signoff/regulator.toml`, every row, mismatch samples and planted faults | 21 min |
 
 The times are wall-clock times on 8 cores after `make layout`, which
-every target that simulates the regulator runs first. `make corners` and
-`make model-params` were timed while other simulations shared the cores, so
+every target that simulates the regulator runs first. `make corners`,
+`make sim` and `make model-params` were timed while other simulations shared the cores, so
 alone they take less. `bash .ci/run` took 21 min 48 s on a clean clone of
 commit ebdf719 with an empty HOME, with nothing else running.
 
