@@ -412,7 +412,7 @@ names a corner outside the locked three.
     vout falls back by 10 to 36 mV over the locked corners before its
     final approach, against the 10 mV of the row wake_dip. The error at
     the trip is the sum of the comparator's trip point (10 to 25 mV under
-    vref), the lead that the boost's 0.5 pF sense capacitor gives fb
+    vref), the advance that the boost's 0.5 pF sense capacitor gives fb
     through the fb_copy hold switch (26 to 42 mV at fb), and the copies'
     ratio error, which makes vout lead the ramp at ff_3v6_85 and lag it at
     ss_3v0_m40. The attempts below were measured in the wake bench, at
