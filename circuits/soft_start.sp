@@ -20,9 +20,12 @@ xpark    pbias    charge   vdd   vdd  sg13_hv_pmos w=1u l=0.4u ng=1   $ switch o
 * ---------------------------------------------------------------------------
 * Ramp and its copies
 * ---------------------------------------------------------------------------
+* copy, fill and the comparator's tail are held while their sources are off,
+* because a node left between off devices stopped the operating point of the
+* benches that hold every enable high.
 xclamp   vref_ss  pass_en_b vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1   $ holds vref_ss at vss until release
 xcharge  vref_ss  pbias    vdd   vdd  sg13_hv_pmos w=2u l=1u ng=1     $ one unit, 3 uA
-xcap     vref_ss  vss      cap_cmim w=25u l=25u                       $ 0.94 pF, 0.6 V in 0.14 to 0.21 us over corners
+xcap     vref_ss  vss      cap_cmim w=25u l=25u                       $ 0.94 pF, 0.6 V in 87 to 186 ns over corners
 
 * Cc share: comp takes Cc dvout/dt = 2 Cc/Cramp times the ramp current. 18
 * units, not the 14 of the capacitor ratio, because the amplifier's input
@@ -44,9 +47,6 @@ xfill_off fill    ramp     vdd   vdd  sg13_hv_pmos w=0.5u l=0.4u ng=1 $ switch o
 * ---------------------------------------------------------------------------
 * End of the ramp
 * ---------------------------------------------------------------------------
-* fill, copy and tail are held while their sources are off, because a node left
-* between off devices stopped the operating point of the benches that hold
-* every enable high.
 * The reference side is 1.5 times wider, so the comparator trips 10 to 12 mV
 * under vref and its delay carries vref_ss the rest of the way.
 xtail    tail     pbias    vdd   vdd  sg13_hv_pmos w=4u l=1u ng=2     $ two units, 6 uA for a trip within about 5 ns
