@@ -151,8 +151,8 @@ layout, which every bench that holds the amplifier simulates.
 The specification sets the quiescent current at the typical corner, and
 the table above gives it there with its mismatch spread (rows iq and
 iq_mismatch). Over the corners it spreads as the next table shows, from
-``make corners`` on commit 83d5828, with the sigma from the sign-off
-run, both with the core extracted.
+``make corners`` on commit ebdf719, with the sigma from the sign-off
+run of the same commit, both with the core extracted.
 
 =========================================  ===========
 Quiescent current, no load                 Figure
@@ -160,7 +160,7 @@ Quiescent current, no load                 Figure
 ss_3v0_m40                                 81.5 uA
 ff_3v6_85                                  133.9 uA
 Over the thirteen review corners           81.5 to 133.9 uA
-tt_3v3_27, sigma of 20 mismatch samples    1.53 uA
+tt_3v3_27, sigma of 20 mismatch samples    1.90 uA
 =========================================  ===========
 
 The supply and load sweeps of ``make sweeps`` (doc/sweeps, transistors,
