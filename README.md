@@ -192,7 +192,8 @@ The times are wall-clock times on 8 cores after `make layout`, which
 every target that simulates the regulator runs first. `make corners`,
 `make sim` and `make model-params` were timed while other simulations shared the cores, so
 alone they take less. `bash .ci/run` took 21 min 48 s on a clean clone of
-commit ebdf719 with an empty HOME, with nothing else running.
+commit ebdf719 with an empty HOME, with nothing else running, and 23 min 0 s
+on commit ca6c4cc, whose sign-off figures are the same.
 
 The error amplifier core is drawn by `layout/ea_core.py`, a KLayout script
 that places the kit's SG13_dev cells and wires them. `make layout` writes
