@@ -20,12 +20,18 @@ all: rtl
 # Sequencer
 # ---------------------------------------------------------------------------
 
-rtl: build/wake_seq.vvp
+rtl: build/wake_seq.vvp build/wake_seq_large.vvp
 
 # -s picks the cosim wrapper, because the Icarus shim takes the first top module
 build/wake_seq.vvp: rtl/wake_seq.sv rtl/wake_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s wake_seq_cosim -o $@ $^
+
+# large-capacitor variant (large_cap = 1), chosen by circuits/sequencer.sp;
+# its release count is the RTL's RELEASE_CYCLES_LARGE
+build/wake_seq_large.vvp: rtl/wake_seq.sv rtl/wake_seq_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -s wake_seq_cosim -Pwake_seq_cosim.LARGE_CAP=1 -o $@ $^
 
 # ---------------------------------------------------------------------------
 # Sequencer checks: reset test, logic bench and OpenROAD flow
@@ -135,6 +141,7 @@ model-params: rtl layout
 
 test: rtl
 	yosys -q -p 'read_slang rtl/wake_seq.sv; synth -top wake_seq; select -assert-none t:$$dlatch t:$$_DLATCH_*'
+	yosys -q -p 'read_slang -G LARGE_CAP=1 rtl/wake_seq.sv; synth -top wake_seq; select -assert-none t:$$dlatch t:$$_DLATCH_*'
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout

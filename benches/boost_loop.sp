@@ -13,6 +13,7 @@ boost_loop: output impedance with the load-edge boost held in its active region
 .include ../circuits/ldo.sp
 
 .param iload=0.001
+.param large_cap=0
 
 * supplies, reference, enables
 vvdd   vdd   0 {vdd}

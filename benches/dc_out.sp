@@ -6,6 +6,7 @@ output voltage with enables held high
 .include ../circuits/ldo.sp
 
 .param iload=0
+.param large_cap=0
 
 * supplies, reference, enables
 vvdd   vdd   0 {vdd}

@@ -9,6 +9,8 @@ error amplifier open-loop gain at the regulator's own gate voltages
 
 .include ../circuits/ldo.sp
 
+.param large_cap=0
+
 * supplies, reference
 vvdd   vdd   0 {vdd}
 vdvdd  dvdd  0 {dvdd}

@@ -6,6 +6,8 @@ ipd: power-down supply current after a sequenced wake, clock stopped
 .include ../circuits/ldo_top.sp
 
 .param iload=0.001
+.param large_cap=0
+.csparam bank={large_cap}
 
 * ---------------------------------------------------------------------------
 * Supplies, reference, control
@@ -48,6 +50,7 @@ cload   vout   0  10p
 * ---------------------------------------------------------------------------
 
 .control
+echo "large-capacitor variant: $&bank"
 save v(dvdd) v(clk) v(en) v(ready) v(vout) v(xtop.pass_en) i(vvdd) i(vdvdd)
 save v(xtop.xldo.comp) v(xtop.xldo.xea.xamp_fold_l)
 tran 1n 12u 0 2n

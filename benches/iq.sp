@@ -9,6 +9,7 @@ quiescent current at no load
 .include ../circuits/ldo.sp
 
 .param iload=0
+.param large_cap=0
 
 * supplies, reference, enables
 vvdd   vdd   0 {vdd}

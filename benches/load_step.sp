@@ -6,6 +6,7 @@ load_step: vout across 5 mA load edges of 100 ns and 10 ns, 1 mA held
 .include ../circuits/ldo.sp
 
 .param iheld=0.001
+.param large_cap=0
 
 * ---------------------------------------------------------------------------
 * Supplies, reference, enables

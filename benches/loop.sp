@@ -6,6 +6,8 @@ loop gain of the regulator by Tian's two-injection probe
 .include ../circuits/ldo.sp
 
 .param iload=0.001
+.param large_cap=0
+.csparam bank={large_cap}
 
 * supplies, reference, enables
 vvdd   vdd   0 {vdd}
@@ -23,6 +25,7 @@ iload  vout 0 {iload}
 cload  vout 0 10p
 
 .control
+echo "large-capacitor variant: $&bank"
 set wr_singlescale
 op
 print v(vout)

@@ -6,6 +6,7 @@ noise: output noise density and integrated noise, 1 mA, enables held high
 .include ../circuits/ldo.sp
 
 .param iload=0.001
+.param large_cap=0
 
 * supplies, reference, enables
 * The reference is taken as quiet, so the figures are the regulator's own.

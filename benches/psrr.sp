@@ -6,6 +6,8 @@ supply rejection at 1 mA
 .include ../circuits/ldo.sp
 
 .param iload=0.001
+.param large_cap=0
+.csparam bank={large_cap}
 
 * supplies, reference, enables
 vvdd   vdd   0 dc {vdd} ac 1
@@ -19,6 +21,7 @@ iload  vout 0 {iload}
 cload  vout 0 10p
 
 .control
+echo "large-capacitor variant: $&bank"
 op
 print v(vout)
 ac dec 20 100 100meg

@@ -7,6 +7,7 @@ vdd_dip: supply dip with the regulator enabled, sequencer acting
 
 .param iload=0.001
 .param vlow=0
+.param large_cap=0
 
 * ---------------------------------------------------------------------------
 * Supplies, reference, control

@@ -1,6 +1,6 @@
-vdd_good: vdd window detector thresholds, current, start and fall response
+vdd_good: vdd window detector thresholds, current, start, fall response and 1 us ramps
 * ---------------------------------------------------------------------------
-* vdd_good.sp   detector with its shifters, seven supply cases
+* vdd_good.sp   detector with its shifters, nine supply cases
 * ---------------------------------------------------------------------------
 * Each case has its own detector, shifters and sources, so that the
 * detector's current is read from its own vdd source. ok is read after
@@ -78,6 +78,22 @@ vsh_lo    vsh_lo    0  pwl(0 0 1u 0 3u 1.6)
 ven_lo    en_lo     0  {dvdd}
 xcase_lo  dvdd vdd_lo vsh_lo vref en_lo ok_lo  vdd_good_load
 
+* fast ramp: 0 to 3.3 V in 1 us, enabled throughout
+vdd_fr    vdd_fr    0  pwl(0 0 1u 3.3)
+vsh_fr    vsh_fr    0  pwl(0 0 1u 3.3)
+ven_fr    en_fr     0  {dvdd}
+xcase_fr  dvdd vdd_fr vsh_fr vref en_fr ok_fr  vdd_good_load
+
+* stop under: 1 us ramp from 0 V that stops 50 mV under the falling
+* threshold, enabled throughout. The level comes from this run's own slow
+* falling threshold, so the first run holds it at 0 V and the second run
+* sets it (see below).
+.param stop_level=0
+vdd_su    vdd_su    0  pwl(0 0 1u {stop_level})
+vsh_su    vsh_su    0  pwl(0 0 1u {stop_level})
+ven_su    en_su     0  {dvdd}
+xcase_su  dvdd vdd_su vsh_su vref en_su ok_su  vdd_good_load
+
 * ---------------------------------------------------------------------------
 * Run and figures
 * ---------------------------------------------------------------------------
@@ -85,6 +101,7 @@ xcase_lo  dvdd vdd_lo vsh_lo vref en_lo ok_lo  vdd_good_load
 .control
 save v(dvdd) v(vdd_th) v(ok_th) v(xcase_st.en_buf) v(ok_st) v(ok_sl)
 save i(vdd_cur) v(ok_cur) v(vdd_fa) v(ok_fa) v(vdd_ra) v(ok_ra) v(ok_lo)
+save v(vdd_fr) v(ok_fr) v(ok_su)
 tran 2n 137u 0 10n
 
 let half_dvdd = v(dvdd)[0] / 2
@@ -117,6 +134,32 @@ meas tran v_at_low_v find v(vdd_fa) when v(ok_fa)=$&half_dvdd fall=1 from=9u
 * supply ramp from 0 V and the low supply
 meas tran v_ramp_ok_v find v(vdd_ra) when v(ok_ra)=$&half_dvdd rise=1
 meas tran ok_1v6_v max v(ok_lo) from=1u to=16u
+
+* fast ramp: vdd at the rise of vdd_ok, against the slow-ramp threshold
+meas tran v_fast_rise_v find v(vdd_fr) when v(ok_fr)=$&half_dvdd rise=1
+let fast_rise_error_mv = (v_fast_rise_v - vth_rise_v) * 1000
+print fast_rise_error_mv
+
+* stop under: a second, short run with the level set 50 mV under the falling
+* threshold just measured. reset keeps the run's mismatch draw.
+let stop_level_v = vth_fall_v - 0.05
+print stop_level_v
+alterparam stop_level = $&stop_level_v
+reset
+tran 2n 10u 0 10n
+meas tran stop_vdd_end_v find v(vdd_su) at=10u
+meas tran stop_under_ok_v max v(ok_su) from=0 to=10u
+
+* rising crossings of mid-dvdd on vdd_ok, none for no pulse (gt, because >
+* redirects output in ngspice's control language)
+let stop_half   = v(dvdd)[0] / 2
+let stop_high   = v(ok_su) gt stop_half
+let stop_last   = length(stop_high) - 1
+let stop_before = stop_last - 1
+let stop_later  = stop_high[1,$&stop_last]
+let stop_early  = stop_high[0,$&stop_before]
+let stop_under_pulses = mean(stop_later gt stop_early) * length(stop_later)
+print stop_under_pulses
 .endc
 
 .end

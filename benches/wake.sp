@@ -7,6 +7,10 @@ wake: sequenced wake of the regulator from the en edge, 1 mA
 
 .param iload=0.001
 .param fclk=20e6
+.param large_cap=0
+
+* the large-capacitor variant may take up to 3 us
+.csparam tstop={2.5u + 2u * large_cap}
 
 * ---------------------------------------------------------------------------
 * Supplies, reference, control
@@ -60,7 +64,7 @@ cload   vout   0  10p
 set wr_singlescale
 set wr_vecnames
 save v(dvdd) v(en) v(ready) v(vout) v(xtop.bias_en) v(xtop.amp_en) v(xtop.pass_en)
-tran 0.5n 2.5u 0 0.5n
+tran 0.5n $&tstop 0 0.5n
 
 wrdata wake.txt v(en) v(ready) v(vout) v(xtop.bias_en) v(xtop.amp_en) v(xtop.pass_en)
 

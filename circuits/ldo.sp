@@ -18,6 +18,12 @@ xss   vdd vss vref iramp comp vout bias_en bias_en_b pass_en pass_en_b vref_ss r
 xea   vdd vss iref amp_en amp_en_b vref_ss inn gate comp ea_core
 xpass vdd vss gate comp fb vout bias_en bias_en_b pass_en pass_en_b vref_ss ibst ramp pass_stage
 
+* large-capacitor variant, chosen when the deck is read
+.param bank={large_cap}
+.if (bank == 1)
+xout  vdd vss vout comp vref_ss iramp ramp bias_en amp_en_b pass_en_b out_cap
+.endif
+
 * vdd-good detector, back to dvdd
 xgood vdd vss vref en_vdd en_vdd_b ok_vdd vdd_good
 xok   dvdd vss ok_vdd vdd_ok level_down

@@ -32,7 +32,15 @@ aclk   [clk_b rst_n_b en_b vdd_ok_b] [clk_d rst_n_d en_d vdd_ok_d] sequencer_in
 
 * The first node of each vector is its most significant bit
 alogic [vdd_ok_d en_d rst_n_d clk_d] [ready_d pass_en_d amp_en_d bias_en_d] wake_seq_icarus
+
+* The build follows the deck's large_cap when the deck is read: the
+* large-capacitor variant counts its own, longer release (make rtl).
+.param seq_large={large_cap}
+.if (seq_large == 1)
+.model wake_seq_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake_seq_large.vvp"]
+.else
 .model wake_seq_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake_seq.vvp"]
+.endif
 
 * ---------------------------------------------------------------------------
 * Outputs at dvdd

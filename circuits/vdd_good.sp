@@ -27,15 +27,28 @@ xhys     hys    good_n vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1  $ switch o
 
 * tap coupling
 * At enable only vtop moves, and xc_top sets tap just under the divider ratio
-* of the rising threshold, so enabling at a low vdd gives no ok pulse. When
-* vdd falls, xc_lead acts with xc_top and tap falls faster than the divider
-* ratio, which makes up for the comparator delay. The start time follows the
-* ratio of xc_top to the parasitic load of tap closely, and about 100 fF of
-* that load is the resistors' own. At ss_3v0_m40, 8% less xc_top takes it
-* from 36 to 63 ns, and 15% more lets an enable 30 mV under the rising
-* threshold pulse ok. Check both after any change on tap.
+* of the rising threshold, so enabling at a low vdd gives no ok pulse. The
+* start time follows the ratio of xc_top to the rest of tap's load closely
+* (8% less xc_top took ss_3v0_m40 from 36 to 63 ns, 15% more let an enable
+* 30 mV under the threshold pulse ok), so check both after any change on tap.
+*
+* The comparator answers about 75 ns after tap crosses vref. On a rising vdd
+* xc_rise makes up for that delay. It is a gate capacitor, because a MIM
+* capacitor there made the error follow the capacitor corner as well as the
+* resistor corner.
+*
+* xc_lead acts on falls only. While ok is low xlead_off holds its plate on
+* vdd, so a rising vdd does not lift tap. Once good is up xlead_on joins the
+* plate to tap, and a falling vdd then pulls tap down ahead of the divider.
+* xlead_on is two devices in series to keep the disabled leakage into tap
+* near 1 pA.
 xc_top   vtop   tap    cap_cmim w=8.4u  l=8.4u                        $ 106 fF
-xc_lead  vdd    tap    cap_cmim w=11u   l=11u                         $ 182 fF
+xc_gnd   tap    vss    cap_cmim w=6.58u l=6.58u                       $ 65 fF
+xc_rise  vdd    tap    vdd  vdd  sg13_hv_pmos w=6.4u  l=4u   ng=1     $ gate capacitor, channel at vdd
+xc_lead  vdd    lead   cap_cmim w=12.91u l=12.91u                     $ 250 fF
+xlead_on  lead  good   lead_m vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ switch only, stacked
+xlead_on2 lead_m good  tap    vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ against leakage while disabled
+xlead_off lead  ok     vdd  vdd  sg13_hv_pmos w=0.5u  l=0.4u ng=1     $ switch only
 
 * ---------------------------------------------------------------------------
 * Comparator
@@ -77,6 +90,7 @@ xinv_n   ok     good_n vss    vss  sg13_hv_nmos w=0.5u  l=0.45u ng=1
 xw_vsw   vsw    vss  cparasitic c=3f
 xw_vtop  vtop   vss  cparasitic c=3f
 xw_tap   tap    vss  cparasitic c=2f
+xw_lead  lead   vss  cparasitic c=2f
 xw_tail  tail   vss  cparasitic c=5f
 xw_ntap  ntap   vss  cparasitic c=1f
 xw_nref  nref   vss  cparasitic c=1f

@@ -513,3 +513,57 @@ names a corner outside the locked three.
     load only the 15 uA divider brings it back into the band. RELEASE now
     lasts 16 cycles instead of 12, so ready rises 1.05 us after en at
     20 MHz instead of 0.85 us, while the wake to 1% is unchanged.
+
+30. **A proportional fast path rang between the rails.** The first class-AB
+    fast path had the present structure (three push-pull gain stages fed
+    from vout through coupling capacitors, each resting on the replica of
+    its output device) with 0.5 uA stages on 350 and 700 kOhm loads and
+    output devices eight times wider than today. Alone it reached 317 uA
+    into the gate on a 30 mV step at ss_3v0_m40, but only 100 to 200 ns
+    after the step, because each stage output is a node of about 100 fF
+    driven by a fraction of a microampere. In the regulator a 10 ns
+    release then swung vout between 0.30 and 1.66 V and never settled,
+    and with an ideal 450 pF bank and 12.5 pF of extra Cc the limit cycle
+    stayed (vout 1.04 to 1.46 V). With the pull-down branch alone, the gate
+    was slammed to 0.1 V and vout sat at 1.5 to 1.6 V for the 3 us that
+    were run. A path whose drive grows with the error, but whose own nodes
+    lag by tens of ns, overshoots the gate and drives the pass device and
+    Cout as a second, underdamped loop. A 20 ns input coupling, so that the
+    drive follows the slope of vout rather than its error, did not damp it.
+    The outputs were cut to 1 um (pull-down), 3 um (pull-up) and 2 um
+    (sink) and the stage gain halved (175 kOhm), which is the kept design.
+    Its drive on a 30 mV step is 2 to 7 uA against the 150 uA of the plan,
+    and held conducting its loop peaks at 18 dB (ss_3v0_m40) and 24 dB
+    (ff_3v6_85). These figures are from scratch runs with the extracted
+    core and the other blocks from their schematics.
+
+31. **Sensing the folding node.** A second attempt took the gate pull-up
+    and the vout sink from comp, on the argument that comp rises once Cc's
+    current exceeds the 20 uA that the output cascode can give up. With
+    the extra Cc comp follows vout almost one for one when the cascode is
+    off (0.21 V of comp for 0.23 V of vout at ss_3v0_m40), so it brings no
+    gain, and its rest level moves from 0.32 V at ss_3v0_m40 to 0.48 V at
+    ff_3v6_85, where a sink on comp conducted at rest and held vout at
+    1.07 V. It was dropped.
+
+32. **The stable fast path broke the wake.** The kept cut of note 30
+    (outputs of 1, 3 and 2 um, 175 kOhm stage loads, inputs held on their
+    replicas while pass_en is low and while the soft start ramps) held the
+    100 ns rows with 1 mA (release 1.251 to 1.267 V, rise 1.113 to
+    1.138 V over 20 samples at ss_3v0_m40, against 1.311 and 1.098 V with
+    the boost) and lowered the base's 10 ns release from 2.2 to 1.5 V.
+    With no other load the rise still dipped to 1.027 to 1.073 V. It
+    then failed the wake. While the inputs were held, the coupling
+    capacitors' charge from the ramp of vout went into the replica diodes,
+    which can absorb current in one direction only, and pushed the pMOS
+    replica to 3.5 V, above vdd. The pMOS halves of the stages stayed off
+    for microseconds after the ramp, so the gate pull-up and the vout sink
+    conducted and vout crept from 0.73 to 1.01 V over 2 us at tt_3v3_27
+    with 1 mA. Holding the inputs on vss and vdd instead left the replicas
+    to recover on their 0.25 uA bias for about 2 us, and the stages came
+    out of that unbalanced, so vout sat at 1.175 V when ready rose in the
+    large-capacitor variant. A replica bias stiff in both directions would
+    need several microamperes more, beyond the 5 uA that the path may
+    draw. The path was not kept, and the dead-zone boost of note 20 is
+    still in pass_stage. These figures are from scratch runs and single
+    signoff sim runs with the extracted core.

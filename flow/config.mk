@@ -14,6 +14,11 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(PROJECT)/rtl/wake_seq.sv
 export SDC_FILE           = $(FLOW_DIR)/wake_seq.sdc
 
+# Build: flow/run.sh sets LARGE_CAP = 1, with FLOW_VARIANT = large, for the
+# large-capacitor variant, whose release count is the RTL's RELEASE_CYCLES_LARGE
+export LARGE_CAP          ?= 0
+export VERILOG_TOP_PARAMS  = LARGE_CAP $(LARGE_CAP)
+
 # SDC_FILE is unset by the time POST_CTS_TCL runs, so the script finds it here
 export WAKE_SEQ_SDC       = $(FLOW_DIR)/wake_seq.sdc
 

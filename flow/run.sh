@@ -19,14 +19,22 @@ done
 rm -rf "$work"
 mkdir -p "$work"
 
-# Flow
-if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-        NUM_CORES="$jobs" finish > "$work/flow.log" 2>&1; then
-    tail -n 40 "$work/flow.log" >&2
-    echo "flow: the ORFS run failed, see $work/flow.log" >&2
-    exit 1
-fi
+# Flow, once for each build: the base macro and the large-capacitor variant,
+# whose longer release count needs a wider counter
+figures=()
+for build in base large; do
+    large_cap=0
+    [ "$build" = large ] && large_cap=1
+    if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+            FLOW_VARIANT="$build" LARGE_CAP="$large_cap" NUM_CORES="$jobs" finish \
+            > "$work/flow_$build.log" 2>&1; then
+        tail -n 40 "$work/flow_$build.log" >&2
+        echo "flow: the ORFS run of the $build build failed, see $work/flow_$build.log" >&2
+        exit 1
+    fi
+    logs=$work/logs/ihp-sg13g2/wake_seq/$build
+    figures+=("$build" "$logs/5_2_route.json" "$logs/6_report.json")
+done
 
-# Figures
-logs=$work/logs/ihp-sg13g2/wake_seq/base
-python3 "$root/scripts/flow_figures.py" "$logs/5_2_route.json" "$logs/6_report.json"
+# Figures of each build, and the worst of both
+python3 "$root/scripts/flow_figures.py" "${figures[@]}"

@@ -5,8 +5,10 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    parameter int HOLD_CYCLES    = 2,
-    parameter int RELEASE_CYCLES = 16
+    parameter int HOLD_CYCLES          = 2,
+    parameter int RELEASE_CYCLES       = 16,
+    parameter int RELEASE_CYCLES_LARGE = 40,
+    parameter bit LARGE_CAP            = 1'b0
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -25,8 +27,10 @@ module wake_seq #(
         READY   = 3'b111
     } state_t;
 
-    localparam int LONGEST     = (HOLD_CYCLES > RELEASE_CYCLES) ? HOLD_CYCLES : RELEASE_CYCLES;
-    localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
+    // The large-capacitor build settles later behind its output bank.
+    localparam int RELEASE_COUNT = LARGE_CAP ? RELEASE_CYCLES_LARGE : RELEASE_CYCLES;
+    localparam int LONGEST       = (HOLD_CYCLES > RELEASE_COUNT) ? HOLD_CYCLES : RELEASE_COUNT;
+    localparam int COUNT_WIDTH   = $clog2(LONGEST + 1);
 
     typedef logic [COUNT_WIDTH-1:0] count_t;
 
@@ -74,7 +78,7 @@ module wake_seq #(
             HOLD:
                 if (count == '0) begin
                     state_next = RELEASE;
-                    count_next = count_t'(RELEASE_CYCLES - 1);
+                    count_next = count_t'(RELEASE_COUNT - 1);
                 end
 
             RELEASE:

@@ -6,12 +6,15 @@
 
 // d_cosim maps its first node to the most significant bit of a vector, so the
 // instance lists [vdd_ok en rst_n clk] and [ready pass_en amp_en bias_en] in this order.
-module wake_seq_cosim (
+// LARGE_CAP is set by the build of the large-capacitor variant (Makefile).
+module wake_seq_cosim #(
+    parameter bit LARGE_CAP = 1'b0
+) (
     input  logic [3:0] din,
     output logic [3:0] dout
 );
 
-    wake_seq sequencer (
+    wake_seq #(.LARGE_CAP(LARGE_CAP)) sequencer (
         .clk     (din[0]),
         .rst_n   (din[1]),
         .en      (din[2]),

@@ -20,7 +20,7 @@ RESET_BENCH = ROOT / "benches" / "logic" / "wake_seq_reset_tb.sv"
 LOGIC_BENCH = ROOT / "benches" / "logic" / "wake_seq_tb.sv"
 
 # Clock range of the datasheet, checked at both ends and at the nominal
-# clock. ready comes RELEASE_CYCLES (12) after pass_en, 0.57 us at 21 MHz.
+# clock. ready comes RELEASE_CYCLES (16) after pass_en, 0.76 us at 21 MHz.
 # In the make model-params run the transistor wake at ss_3v0_m40 (blocks as
 # schematics, ea_core extracted) reached 1% 0.75 us after en at 20 MHz,
 # about 0.40 us after pass_en.
@@ -29,6 +29,14 @@ CLK_NOM_MHZ = 20.0
 CLK_MAX_MHZ = 21.0
 
 TYPICAL = "tt_3v3_27"
+
+# Builds of the sequencer, each with its own release count: the base macro
+# and the large-capacitor variant (large_cap = 1), which waits the RTL's
+# RELEASE_CYCLES_LARGE instead. Both benches run on each, and
+# their failures and unknown outputs add up. The parameter files hold the
+# base macro alone, so the large build's ready band is checked against the
+# base output; its own timing is checked in full.
+BUILDS = (("base", 0), ("large", 1))
 
 TIME_OUT = 300
 FIGURE   = re.compile(r"^(\w+) = (-?\d+)$")
@@ -52,13 +60,14 @@ def work_folder(argument):
     return folder
 
 
-def compile_bench(top, sources, output):
+def compile_bench(top, sources, output, large_cap=0):
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not installed")
     for source in sources:
         if not Path(source).is_file():
             raise BenchError(f"{source}: no such file")
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(source) for source in sources]
+    command = (["iverilog", "-g2012", "-s", top, f"-P{top}.LARGE_CAP={large_cap}", "-o", str(output)]
+               + [str(source) for source in sources])
     result = subprocess.run(command, capture_output=True, text=True, timeout=TIME_OUT)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed on {top}:\n{result.stdout}{result.stderr}")
@@ -106,12 +115,16 @@ def read_output(text, figure, label):
 # ---------------------------------------------------------------------------
 
 def reset_test(work, rtl):
-    image = work / "reset.vvp"
-    compile_bench("wake_seq_reset_tb", [rtl, RESET_BENCH], image)
-    messages, unknown = read_output(simulate(image, [], "reset"), "unknown_outputs", "reset")
-    for line in messages:
-        print(line)
-    print(f"unknown_outputs = {unknown}")
+    total = 0
+    for build, large_cap in BUILDS:
+        image = work / f"reset_{build}.vvp"
+        label = f"reset, {build} build"
+        compile_bench("wake_seq_reset_tb", [rtl, RESET_BENCH], image, large_cap)
+        messages, unknown = read_output(simulate(image, [], label), "unknown_outputs", label)
+        for line in messages:
+            print(f"{build}: {line}")
+        total += unknown
+    print(f"unknown_outputs = {total}")
 
 
 def corner_vdd(corner):
@@ -139,21 +152,22 @@ def logic_runs(corners):
 
 
 def logic_bench(work, rtl):
-    image = work / "logic.vvp"
-    compile_bench("wake_seq_tb", [rtl, MODEL, LOGIC_BENCH], image)
-
+    runs = logic_runs(model_corners(PARAMS))
     failures = 0
-    for tests, clock, corner in logic_runs(model_corners(PARAMS)):
-        params = PARAMS / f"{corner}.params"
-        if not params.is_file():
-            raise BenchError(f"{params}: no such file")
-        label = f"{corner} at {clock:g} MHz"
-        plusargs = [f"+tests={tests}", f"+clk_mhz={clock}", f"+vdd={corner_vdd(corner)}",
-                    f"+model_params={params}"]
-        messages, count = read_output(simulate(image, plusargs, label), "failures", label)
-        for line in messages:
-            print(f"{corner}: {line}")
-        failures += count
+    for build, large_cap in BUILDS:
+        image = work / f"logic_{build}.vvp"
+        compile_bench("wake_seq_tb", [rtl, MODEL, LOGIC_BENCH], image, large_cap)
+        for tests, clock, corner in runs:
+            params = PARAMS / f"{corner}.params"
+            if not params.is_file():
+                raise BenchError(f"{params}: no such file")
+            label = f"{build} build, {corner} at {clock:g} MHz"
+            plusargs = [f"+tests={tests}", f"+clk_mhz={clock}", f"+vdd={corner_vdd(corner)}",
+                        f"+model_params={params}"]
+            messages, count = read_output(simulate(image, plusargs, label), "failures", label)
+            for line in messages:
+                print(f"{build}: {corner}: {line}")
+            failures += count
 
     print(f"clk_min_mhz = {CLK_MIN_MHZ:g}")
     print(f"clk_max_mhz = {CLK_MAX_MHZ:g}")

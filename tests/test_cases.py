@@ -11,7 +11,7 @@ import pytest
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.mark.parametrize("folder", ["gmid", "settle", "flow", "logic"])
+@pytest.mark.parametrize("folder", ["gmid", "settle", "edge_settle", "flow", "logic"])
 def test_generator_reproduces_cases(tmp_path, folder):
     script = CASES / folder / "make_cases.py"
     subprocess.run([sys.executable, str(script), str(tmp_path)], check=True)

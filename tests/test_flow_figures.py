@@ -50,15 +50,73 @@ def test_negative_slack_kept_and_not_swapped():
     assert result["hold_slack_ns"] == -0.03
 
 
+def run(capsys, *arguments):
+    status = flow_figures.main(["flow_figures.py"] + [str(CASES / word) if word.endswith(".json") else word
+                                                      for word in arguments])
+    return status, capsys.readouterr().out.splitlines()
+
+
 def test_printed_figures(capsys):
-    status = flow_figures.main(["flow_figures.py", str(CASES / "route_dirty.json"),
-                                str(CASES / "finish_missed.json")])
+    status, lines = run(capsys, "base", "route_dirty.json", "finish_missed.json")
     assert status == 0
-    assert capsys.readouterr().out.splitlines() == [
+    assert lines == [
+        "route_violations_base = 5",
+        "setup_slack_ns_base = -0.2500",
+        "hold_slack_ns_base = -0.0300",
         "route_violations = 5",
         "setup_slack_ns = -0.2500",
         "hold_slack_ns = -0.0300",
     ]
+
+
+def test_two_builds_each_printed_and_worst_judged(capsys):
+    status, lines = run(capsys, "base", "route_clean.json", "finish_met.json",
+                        "large", "route_dirty.json", "finish_mixed.json")
+    assert status == 0
+    assert lines == [
+        "route_violations_base = 0",
+        "setup_slack_ns_base = 25.8967",
+        "hold_slack_ns_base = 0.1022",
+        "route_violations_large = 5",
+        "setup_slack_ns_large = 3.5000",
+        "hold_slack_ns_large = 0.5000",
+        "route_violations = 5",
+        "setup_slack_ns = 3.5000",
+        "hold_slack_ns = 0.1022",
+    ]
+
+
+def test_worst_adds_violations_and_takes_smallest_slacks():
+    # setup from one build, hold from the other: the larger slack, or one
+    # build's pair, would give 25.8967 or 0.5
+    results = [figures("route_dirty.json", "finish_met.json"), figures("route_dirty.json", "finish_mixed.json")]
+    assert flow_figures.worst(results) == {"route_violations": 10, "setup_slack_ns": 3.5, "hold_slack_ns": 0.1022}
+
+
+def test_worst_of_no_build_fails():
+    with pytest.raises(FlowError):
+        flow_figures.worst([])
+
+
+@pytest.mark.parametrize("arguments", [
+    [],
+    ["route_clean.json", "finish_met.json"],
+    ["base", "route_clean.json", "finish_met.json", "large", "route_clean.json"],
+    ["base", "route_clean.json", "finish_met.json", "base", "route_clean.json", "finish_met.json"],
+    ["Base", "route_clean.json", "finish_met.json"],
+    ["route_clean.json", "route_clean.json", "finish_met.json"],
+])
+def test_bad_builds_fail(capsys, arguments):
+    status, lines = run(capsys, *arguments)
+    assert status == 1
+    assert lines == []
+
+
+def test_one_bad_build_fails_all(capsys):
+    status, lines = run(capsys, "base", "route_clean.json", "finish_met.json",
+                        "large", "route_clean.json", "garbled.json")
+    assert status == 1
+    assert lines == []
 
 
 # ---------------------------------------------------------------------------
@@ -77,4 +135,4 @@ def test_printed_figures(capsys):
 def test_bad_input_fails(route, finish):
     with pytest.raises(FlowError):
         figures(route, finish)
-    assert flow_figures.main(["flow_figures.py", str(CASES / route), str(CASES / finish)]) == 1
+    assert flow_figures.main(["flow_figures.py", "base", str(CASES / route), str(CASES / finish)]) == 1

@@ -2,6 +2,7 @@
 # test_logic_bench.py   sequencer reset test and logic bench runner
 # ---------------------------------------------------------------------------
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,17 @@ from logic_bench import BenchError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "logic"
 RTL   = ROOT / "rtl" / "wake_seq.sv"
+
+
+def rtl_count(name):
+    """A count parameter's default in the RTL, the one place that holds it."""
+    found = re.findall(rf"parameter int {name} += (\d+),", RTL.read_text())
+    assert len(found) == 1, name
+    return int(found[0])
+
+
+BASE_RELEASE  = rtl_count("RELEASE_CYCLES")
+LARGE_RELEASE = rtl_count("RELEASE_CYCLES_LARGE")
 
 
 def read_case(name, figure="failures"):
@@ -84,14 +96,17 @@ def test_reset_state_not_cleared(tmp_path, capsys):
     # then leave pass_en and ready unknown. Only the one with the clock running
     # and en and vdd_ok high reaches OFF through the default branch before rst_n
     # falls. bias_en and amp_en follow rst_n and en, so they are always known.
+    # Each of the two builds counts its own 14.
     source = RTL.read_text()
     assert source.count("            state <= OFF;") == 1
     rtl = tmp_path / "wake_seq.sv"
     rtl.write_text(source.replace("            state <= OFF;", "            state <= state;"))
     status, lines = run_reset(tmp_path, rtl, capsys)
     assert status == 0
-    assert lines[-1] == "unknown_outputs = 14"
-    assert len(lines) == 15
+    assert lines[-1] == "unknown_outputs = 28"
+    assert len(lines) == 29
+    assert sum(line.startswith("base: reset: ") for line in lines) == 14
+    assert sum(line.startswith("large: reset: ") for line in lines) == 14
 
 
 # ---------------------------------------------------------------------------
@@ -176,16 +191,51 @@ def run_logic(tmp_path, rtl, capsys):
     return status, capsys.readouterr().out.splitlines()
 
 
+def test_builds():
+    assert logic_bench.BUILDS == (("base", 0), ("large", 1))
+
+
 def test_logic_clean_rtl(tmp_path, capsys):
     status, lines = run_logic(tmp_path, RTL, capsys)
     assert status == 0
     assert lines[-1] == "failures = 0"
-    assert sum(line.count("wake: ") for line in lines) == 1 + 3 * len(logic_bench.model_corners(logic_bench.PARAMS))
+    runs = 1 + 3 * len(logic_bench.model_corners(logic_bench.PARAMS))
+    assert BASE_RELEASE == 16
+    assert LARGE_RELEASE > BASE_RELEASE
+    for build, cycles in (("base", BASE_RELEASE), ("large", LARGE_RELEASE)):
+        notes = [line for line in lines if line.startswith(f"{build}: ") and "wake: " in line]
+        assert len(notes) == runs
+        assert all(f", release {cycles} cycles, " in line for line in notes)
+
+
+def test_logic_bench_compiles_each_build(tmp_path, capsys):
+    run_logic(tmp_path, RTL, capsys)
+    assert sorted(path.name for path in tmp_path.glob("logic_*.vvp")) == ["logic_base.vvp", "logic_large.vvp"]
+
+
+# The large build's count, its selection and the two counts swapped
+@pytest.mark.parametrize("old, new, build, message", [
+    (f"RELEASE_CYCLES_LARGE = {LARGE_RELEASE},", "RELEASE_CYCLES_LARGE = 16,", "large",
+     "large-capacitor release of 16 cycles, not longer than the base 16"),
+    ("LARGE_CAP ? RELEASE_CYCLES_LARGE : RELEASE_CYCLES;", "RELEASE_CYCLES;", "large",
+     f"RELEASE lasted 16.00 cycles, not {LARGE_RELEASE}"),
+    ("LARGE_CAP ? RELEASE_CYCLES_LARGE : RELEASE_CYCLES;", "LARGE_CAP ? RELEASE_CYCLES : RELEASE_CYCLES_LARGE;",
+     "base", "first wake: ready never rose"),
+])
+def test_logic_bench_checks_each_build(tmp_path, capsys, old, new, build, message):
+    source = RTL.read_text()
+    assert source.count(old) == 1
+    rtl = tmp_path / "wake_seq.sv"
+    rtl.write_text(source.replace(old, new))
+    status, lines = run_logic(tmp_path, rtl, capsys)
+    assert status == 0
+    assert lines[-1] != "failures = 0"
+    assert any(line.startswith(f"{build}: ") and message in line for line in lines)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("HOLD_CYCLES    = 2", "HOLD_CYCLES    = 3", "HOLD lasted 3.00 cycles, not 2"),
-    ("RELEASE_CYCLES = 16", "RELEASE_CYCLES = 2", "ready high with vout"),
+    ("HOLD_CYCLES          = 2", "HOLD_CYCLES          = 3", "HOLD lasted 3.00 cycles, not 2"),
+    ("RELEASE_CYCLES       = 16", "RELEASE_CYCLES       = 2", "ready high with vout"),
     ("assign amp_en  = bias_en;", "assign amp_en  = bias_en & vdd_ok;", "illegal output code 0001"),
     ("assign clear_n = rst_n & en & vdd_ok;", "assign clear_n = rst_n & en;", "while vdd_ok is low"),
 ])

@@ -6,6 +6,7 @@
 
 // One starting condition, then an rst_n pulse
 module reset_case #(
+    parameter bit LARGE_CAP  = 1'b0,
     parameter bit CLOCK_RUNS = 1'b1,
     parameter bit EN_LEVEL   = 1'b0,
     parameter bit VDD_LEVEL  = 1'b1
@@ -26,7 +27,7 @@ module reset_case #(
     logic vdd_ok;
     logic bias_en, amp_en, pass_en, ready;
 
-    wake_seq dut (
+    wake_seq #(.LARGE_CAP(LARGE_CAP)) dut (
         .clk     (clk),
         .rst_n   (rst_n),
         .en      (en),
@@ -79,7 +80,10 @@ module reset_case #(
 
 endmodule
 
-module wake_seq_reset_tb;
+// LARGE_CAP = 1 tests the sequencer built for the large-capacitor variant
+module wake_seq_reset_tb #(
+    parameter bit LARGE_CAP = 1'b0
+);
 
     localparam int CASES = 8;
 
@@ -90,6 +94,7 @@ module wake_seq_reset_tb;
     generate
         for (index = 0; index < CASES; index++) begin : starts
             reset_case #(
+                .LARGE_CAP  (LARGE_CAP),
                 .CLOCK_RUNS ((index / 4) % 2),
                 .EN_LEVEL   ((index / 2) % 2),
                 .VDD_LEVEL  (index % 2)

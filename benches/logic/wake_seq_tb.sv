@@ -4,7 +4,11 @@
 
 `timescale 1ns / 1ps
 
-module wake_seq_tb;
+// LARGE_CAP = 1 runs the bench on the sequencer built for the large-capacitor
+// variant, whose release is RELEASE_CYCLES_LARGE cycles.
+module wake_seq_tb #(
+    parameter bit LARGE_CAP = 1'b0
+);
 
     // -----------------------------------------------------------------------
     // Settings
@@ -35,6 +39,14 @@ module wake_seq_tb;
     string tests   = "all";
     real   period;
 
+    // Release of the build under test. The large variant's count is
+    // provisional and kept in the RTL alone, so the bench reads it from the
+    // sequencer's parameter and checks that the build counts it and that it
+    // is longer than the base release; the settled base counts above are the
+    // bench's own.
+    int release_cycles = RELEASE_CYCLES;
+    int release_seen   = -1;
+
     // -----------------------------------------------------------------------
     // Sequencer and model
     // -----------------------------------------------------------------------
@@ -46,7 +58,7 @@ module wake_seq_tb;
     logic bias_en, amp_en, pass_en, ready;
     real  vout;
 
-    wake_seq dut (
+    wake_seq #(.LARGE_CAP(LARGE_CAP)) dut (
         .clk     (clk),
         .rst_n   (rst_n),
         .en      (en),
@@ -212,7 +224,7 @@ module wake_seq_tb;
     // bias_en and amp_en rise at that instant unless they were already high.
     task automatic check_sequence(input realtime start, input bit biased);
         realtime t_hold, t_pass, t_ready;
-        realtime limit = (HOLD_CYCLES + RELEASE_CYCLES + 10) * period;
+        realtime limit = (HOLD_CYCLES + release_cycles + 10) * period;
 
         if (biased) begin
             if (bias_en !== 1'b1 || amp_en !== 1'b1)
@@ -248,8 +260,9 @@ module wake_seq_tb;
             fail("ready never rose");
             return;
         end
-        if (!lasts(t_ready - t_pass, RELEASE_CYCLES))
-            fail($sformatf("RELEASE lasted %0.2f cycles, not %0d", (t_ready - t_pass) / period, RELEASE_CYCLES));
+        release_seen = $rtoi((t_ready - t_pass) / period + 0.5);
+        if (!lasts(t_ready - t_pass, release_cycles))
+            fail($sformatf("RELEASE lasted %0.2f cycles, not %0d", (t_ready - t_pass) / period, release_cycles));
         if (code !== CODE_READY)
             fail($sformatf("outputs %b after the sequence, not all high", code));
     endtask
@@ -312,8 +325,8 @@ module wake_seq_tb;
     function automatic int cycles_into(input logic [2:0] step);
         case (step)
             HOLD:    return 2 + HOLD_CYCLES / 2;
-            RELEASE: return 2 + HOLD_CYCLES + RELEASE_CYCLES / 2;
-            READY:   return 2 + HOLD_CYCLES + RELEASE_CYCLES + 10;
+            RELEASE: return 2 + HOLD_CYCLES + release_cycles / 2;
+            READY:   return 2 + HOLD_CYCLES + release_cycles + 10;
             default: return 1;
         endcase
     endfunction
@@ -379,8 +392,8 @@ module wake_seq_tb;
         if (later - vout_final > 0.001 * vout_final || vout_final - later > 0.001 * vout_final)
             fail($sformatf("vout still moves from %0.4f V to %0.4f V", later, vout_final));
         check_ready_band();
-        $display("wake: %0.2f MHz: ready %0.1f ns after en, vout %0.4f V at ready, %0.4f V final",
-                 clk_mhz, rise_time[3] - start, vout_ready_low, vout_final);
+        $display("wake: %0.2f MHz: ready %0.1f ns after en, release %0d cycles, vout %0.4f V at ready, %0.4f V final",
+                 clk_mhz, rise_time[3] - start, release_seen, vout_ready_low, vout_final);
     endtask
 
     // A clearing input falls in a step, then rises again
@@ -468,6 +481,13 @@ module wake_seq_tb;
     // -----------------------------------------------------------------------
 
     initial begin
+        if (LARGE_CAP) begin
+            release_cycles = dut.RELEASE_CYCLES_LARGE;
+            if (release_cycles <= RELEASE_CYCLES)
+                fail($sformatf("large-capacitor release of %0d cycles, not longer than the base %0d",
+                               release_cycles, RELEASE_CYCLES));
+        end
+
         // rst_n pulses, because an asynchronous clear held from time 0 has no edge
         #1;
         rst_n = 1'b0;

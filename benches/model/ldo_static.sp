@@ -7,6 +7,8 @@ model: regulated output at 0 and 5 mA and supply rejection at 1 mA
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuits/ldo.sp
 
+.param large_cap=0
+
 * ---------------------------------------------------------------------------
 * Supplies, reference, regulators at 0, 1 and 5 mA
 * ---------------------------------------------------------------------------

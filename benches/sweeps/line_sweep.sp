@@ -6,6 +6,7 @@ line_sweep: output against supply, 3.0 to 3.6 V, enables held high
 .include ../../circuits/ldo.sp
 
 .param iload=0
+.param large_cap=0
 
 * supplies, reference, enables
 vvdd   vdd   0 {vdd}

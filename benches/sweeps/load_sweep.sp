@@ -5,6 +5,8 @@ load_sweep: output against load, 0 to 5 mA, enables held high
 
 .include ../../circuits/ldo.sp
 
+.param large_cap=0
+
 * supplies, reference, enables
 vvdd   vdd   0 {vdd}
 vdvdd  dvdd  0 {dvdd}

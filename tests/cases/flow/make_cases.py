@@ -31,12 +31,20 @@ FINISH_MISSED = {
     "finish__timing__hold__ws": -0.03,
 }
 
+# Setup worse and hold better than FINISH_MET, so that the worst of the two
+# takes each slack from a different build
+FINISH_MIXED = {
+    "finish__timing__setup__ws": 3.5,
+    "finish__timing__hold__ws": 0.5,
+}
+
 CASES = {
     "route_clean.json":   ROUTE_CLEAN,
     "route_dirty.json":   ROUTE_DIRTY,
     "route_text.json":    {**ROUTE_CLEAN, "detailedroute__route__drc_errors": "0"},
     "finish_met.json":    FINISH_MET,
     "finish_missed.json": FINISH_MISSED,
+    "finish_mixed.json":  FINISH_MIXED,
     "missing_hold.json":  {"finish__timing__setup__ws": 25.8967},
     "nonfinite.json":     {**FINISH_MET, "finish__timing__hold__ws": float("nan")},
 }

@@ -6,8 +6,8 @@
 import sys
 from pathlib import Path
 
-FINISH = "benches/logic/wake_seq_tb.sv:513: $finish called at 107275668 (1ps)"
-NOTE   = "wake: 20.00 MHz: ready 933.3 ns after en, vout 1.1994 V at ready, 1.1995 V final"
+FINISH = "benches/logic/wake_seq_tb.sv:533: $finish called at 107275668 (1ps)"
+NOTE   = "wake: 20.00 MHz: ready 1033.3 ns after en, release 16 cycles, vout 1.1995 V at ready, 1.1995 V final"
 MISS_1 = "logic: first wake: HOLD lasted 3.00 cycles, not 4 (at 3025.7 ns)"
 MISS_2 = "logic: en low in HOLD: HOLD lasted 3.00 cycles, not 4 (at 9925.7 ns)"
 
@@ -21,7 +21,7 @@ CASES = {
                          "VVP ERROR: %cmp/u operand width mismatch: lval=0'b, rval=48'b0110010101101110",
                          "failures = 0", FINISH],
     "reset_clean.txt":  ["unknown_outputs = 0",
-                         "benches/logic/wake_seq_reset_tb.sv:115: $finish called at 5000000 (1ps)"],
+                         "benches/logic/wake_seq_reset_tb.sv:120: $finish called at 5000000 (1ps)"],
 }
 
 
