@@ -52,10 +52,14 @@ def read_waveform(path, columns=COLUMNS, scale="time"):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise SettleError(f"{path}: a value is not finite")
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
+
+    # ngspice can write a breakpoint more than once, so repeated instants are
+    # dropped, while a scale running backwards is an error.
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
         raise SettleError(f"{path}: {scale} does not rise")
-    return {scale: time, **{name: table[:, names.index(name)] for name in columns}}
+    table = table[np.concatenate(([True], step > 0))]
+    return {scale: table[:, 0], **{name: table[:, names.index(name)] for name in columns}}
 
 
 def rising_edge(time, signal, level, after, name):

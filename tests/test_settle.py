@@ -141,3 +141,19 @@ def test_main_exits_nonzero(tmp_path, capsys, name):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("settle: ")
+
+
+def test_repeated_instant_is_dropped(tmp_path):
+    lines = (CASES / "overshoot.txt").read_text().splitlines()
+    lines.insert(10, lines[9])
+    (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
+    doubled = settle.settle(settle.read_waveform(tmp_path / "wake.txt"))
+    assert doubled == measure("overshoot.txt")
+
+
+def test_time_running_backwards_raises(tmp_path):
+    lines = (CASES / "overshoot.txt").read_text().splitlines()
+    lines[9], lines[10] = lines[10], lines[9]
+    (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SettleError, match="time does not rise"):
+        settle.read_waveform(tmp_path / "wake.txt")
