@@ -169,4 +169,7 @@ datasheet-table:
 # Curves of the datasheet from the benches at the three corners
 datasheet-plots: rtl layout
 	signoff sim $(CONFIG) loop psrr load_step noise --corner $(SWEEP_CORNERS) --samples 0 -j 4 --out build/datasheet
-	$(PYTHON) scripts/datasheet_plots.py build/datasheet --corners $(SWEEP_CORNERS) --out doc/img
+	signoff sim $(CONFIG) load_edge load_step --corner tt_3v3_27 --samples 0 -j 4 \
+	  --at large_cap=0,1 --at iheld=0.001 --out build/datasheet_edges
+	$(PYTHON) scripts/datasheet_plots.py build/datasheet --corners $(SWEEP_CORNERS) --out doc/img \
+	  --edges build/datasheet_edges

@@ -17,8 +17,11 @@ class PlotError(Exception):
     pass
 
 
-def folder(root, bench, corner, load=None):
+def folder(root, bench, corner, load=None, **params):
+    """Run folder of one bench at one corner, named as signoff names it."""
     name = corner if load is None else f"{corner}_iload_{load}"
+    for key, value in params.items():
+        name += f"_{key}_{value}"
     path = os.path.join(root, "spec", bench, name)
     if not os.path.isdir(path):
         raise PlotError(f"{path}: no such run")
@@ -86,7 +89,7 @@ def psrr_plot(plt, root, corners, path):
 def load_step_plot(plt, root, corners, path):
     figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
     for corner in corners:
-        wave = column(os.path.join(folder(root, "load_step", corner), "load_step.txt"), "v(vout)")
+        wave = column(os.path.join(folder(root, "load_step", corner, iheld="0.001"), "load_step.txt"), "v(vout)")
         axes.plot(wave["time"] * 1e6, wave["v(vout)"], linewidth=0.8, label=corner)
     axes.set_xlim(2.5, 10.0)
     axes.set_xlabel("time (us)")
@@ -94,6 +97,31 @@ def load_step_plot(plt, root, corners, path):
     axes.set_title("5 mA released at 3 us and applied at 7 us, 100 ns edges, 1 mA held", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def edges_plot(plt, root, corner, path):
+    """10 ns and 100 ns edges of both variants at one corner, 1 mA held."""
+    figure, (fast, slow) = plt.subplots(1, 2, sharey=True, figsize=(6.5, 3.2), dpi=100)
+    for variant, label in (("0.0", "60 pF"), ("1.0", "bank, 510 pF")):
+        run = folder(root, "load_edge", corner, iheld="0.001", large_cap=variant)
+        wave = column(os.path.join(run, "load_edge.txt"), "v(vout)")
+        fast.plot(wave["time"] * 1e6, wave["v(vout)"], linewidth=0.8, label=label)
+        run = folder(root, "load_step", corner, iheld="0.001", large_cap=variant)
+        wave = column(os.path.join(run, "load_step.txt"), "v(vout)")
+        slow.plot(wave["time"] * 1e6, wave["v(vout)"], linewidth=0.8, label=label)
+    fast.set_xlim(0.5, 8.0)
+    fast.set_title("10 ns edges at 1 and 4.5 us", fontsize=8)
+    slow.set_xlim(2.5, 10.0)
+    slow.set_title("100 ns edges at 3 and 7 us", fontsize=8)
+    for axes in (fast, slow):
+        axes.set_xlabel("time (us)")
+        axes.grid(True, linewidth=0.3)
+    fast.set_ylabel("vout (V)")
+    fast.legend(fontsize=7)
+    figure.suptitle(f"5 mA released and applied, 1 mA held, {corner}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -118,6 +146,8 @@ def main(argv):
     parser.add_argument("root", help="signoff sim output folder")
     parser.add_argument("--corners", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--edges", help="signoff sim output folder of load_edge and load_step in both variants")
+    parser.add_argument("--edge-corner", default="tt_3v3_27")
     args = parser.parse_args(argv)
     corners = [corner for corner in args.corners.split(",") if corner]
 
@@ -131,6 +161,8 @@ def main(argv):
         psrr_plot(plt, args.root, corners, os.path.join(args.out, "psrr.png"))
         load_step_plot(plt, args.root, corners, os.path.join(args.out, "load_step.png"))
         noise_plot(plt, args.root, corners, os.path.join(args.out, "noise.png"))
+        if args.edges:
+            edges_plot(plt, args.edges, args.edge_corner, os.path.join(args.out, "load_edges.png"))
     except PlotError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

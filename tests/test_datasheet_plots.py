@@ -52,3 +52,19 @@ def test_garbled_curve_fails(tmp_path):
 
 def test_missing_run_makes_main_fail(tmp_path):
     assert datasheet_plots.main([str(tmp_path), "--corners", "tt_3v3_27", "--out", str(tmp_path / "img")]) == 1
+
+
+def test_folder_names_parameters_in_order(tmp_path):
+    run = tmp_path / "spec" / "load_edge" / "tt_3v3_27_iheld_0.001_large_cap_1.0"
+    run.mkdir(parents=True)
+    assert datasheet_plots.folder(str(tmp_path), "load_edge", "tt_3v3_27", iheld="0.001", large_cap="1.0") == str(run)
+    with pytest.raises(PlotError):
+        datasheet_plots.folder(str(tmp_path), "load_edge", "tt_3v3_27", large_cap="1.0", iheld="0.001")
+
+
+def test_missing_edge_run_fails(tmp_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    with pytest.raises(PlotError):
+        datasheet_plots.edges_plot(plt, str(tmp_path), "tt_3v3_27", str(tmp_path / "edges.png"))
