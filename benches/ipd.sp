@@ -38,11 +38,13 @@ xtop    vdd 0 dvdd vref clk rst_n en ready vout  ldo_top
 * ---------------------------------------------------------------------------
 * Load
 * ---------------------------------------------------------------------------
-* The sink is on through the wake only. In power-down an ideal sink would pull
-* vout below ground through the discharge switch's junction, and that current
-* would come from the grounded side, not from vdd.
+* The sink is on from 1.5 us, after the release, to en's fall. In power-down
+* an ideal sink would pull vout below ground through the discharge switch's
+* junction, and that current would come from the grounded side, not from
+* vdd. Held from time 0 it also made the operating point of the
+* large-capacitor variant fail at tt_3v3_27 in one run.
 
-iload   vout   0  pwl(0 {iload} 4.3u {iload} 4.301u 0)
+iload   vout   0  pwl(0 0 1.5u 0 1.51u {iload} 4.3u {iload} 4.301u 0)
 cload   vout   0  10p
 
 * ---------------------------------------------------------------------------

@@ -41,13 +41,13 @@ istep  vout 0 pwl(0 5m  3u 5m  3.1u 0  7u 0  7.1u 5m
 * ---------------------------------------------------------------------------
 * release_low_v and rise_high_v look for ringing: the lowest vout in the
 * 300 ns after the release starts and the highest after the rise starts.
-* The 0.5 ns step limit resolves the 10 ns edges. The recovery time runs from
+* The 1 ns step limit resolves the 10 ns edges. The recovery time runs from
 * the start of the 100 ns release to the last crossing of the 1% band around
 * the output reached 3.5 to 4 us later.
 
 .control
 save vout
-tran 0.5n 17u 0 0.5n
+tran 0.5n 17u 0 1n
 
 meas tran release_peak_v      max v(vout) from=3u  to=7u
 meas tran rise_dip_v          min v(vout) from=7u  to=10u

@@ -9,8 +9,9 @@ wake: sequenced wake of the regulator from the en edge, 1 mA
 .param fclk=20e6
 .param large_cap=0
 
-* the large-capacitor variant may take up to 3 us
-.csparam tstop={2.5u + 2u * large_cap}
+* The variant's ready comes 40 cycles after pass_en, 4.7 us after en at
+* 10 MHz, and the run must reach past it.
+.csparam tstop={2.5u + large_cap * 30 / fclk}
 
 * ---------------------------------------------------------------------------
 * Supplies, reference, control

@@ -80,6 +80,7 @@ xcopy_bias   fb_copy   fb        vss               rppd w=0.5u l=442u           
 xkick_bias   ibst      bias_en_b cap_cmim w=8u l=8u                              $ 96 fF, about 0.3 V on ibst's 0.26 pF
 xkick_sink   sink_ref  bias_en   cap_cmim w=9u l=9u                              $ 122 fF, about 0.8 V on sink_ref's 0.45 pF
 xcopy_hold   fb_copy   ramp      fb           vss  sg13_hv_nmos w=0.3u l=0.45u ng=1 $ smallest switch, its charge lands on fb
+xpark_copy   fb_copy   pass_en_b fb           vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 $ carries xcopy_cap's current while the discharge empties vout
 xcopy_cap    vout      fb_copy   cap_cmim w=18.3u l=18.3u                          $ 0.5 pF, passes vout steps faster than about 120 ns
 
 * load rise: pull the gate down

@@ -41,14 +41,16 @@ xhys     hys    good_n vss    vss  sg13_hv_nmos w=1u    l=0.45u ng=1  $ switch o
 * vdd, so a rising vdd does not lift tap. Once good is up xlead_on joins the
 * plate to tap, and a falling vdd then pulls tap down ahead of the divider.
 * xlead_on is two devices in series to keep the disabled leakage into tap
-* near 1 pA.
+* near 1 pA. A fast xlead_off lifted the plate while xlead_on was still
+* closing and kicked tap, so vdd_ok chattered for 4 ns at the falling
+* threshold of a slow ramp.
 xc_top   vtop   tap    cap_cmim w=8.4u  l=8.4u                        $ 106 fF
 xc_gnd   tap    vss    cap_cmim w=6.58u l=6.58u                       $ 65 fF
 xc_rise  vdd    tap    vdd  vdd  sg13_hv_pmos w=6.4u  l=4u   ng=1     $ gate capacitor, channel at vdd
 xc_lead  vdd    lead   cap_cmim w=12.91u l=12.91u                     $ 250 fF
 xlead_on  lead  good   lead_m vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ switch only, stacked
 xlead_on2 lead_m good  tap    vss sg13_hv_nmos w=0.5u l=0.45u ng=1   $ against leakage while disabled
-xlead_off lead  ok     vdd  vdd  sg13_hv_pmos w=0.5u  l=0.4u ng=1     $ switch only
+xlead_off lead  ok     vdd  vdd  sg13_hv_pmos w=0.3u  l=4u   ng=1     $ weak and slow, so xlead_on is open before the plate moves
 
 * ---------------------------------------------------------------------------
 * Comparator

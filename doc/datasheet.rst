@@ -100,18 +100,12 @@ check them.
   shifters hold every enable low (rows powerup_nodvdd and powerup_ramp),
   but the regulator cannot be enabled.
 - en is held low until vdd is in range at power-up. An early en is
-  tolerated on a slow ramp, because the vdd-good detector holds the
-  sequencer in OFF below its rising threshold. On a 10 us vdd ramp at
-  ss_3v0_m40 with en already high, ready rose at about 14 us with no
-  overshoot (design review, section 1.4, on the first detector). The
-  detector's coupling capacitor xc_lead, which speeds it on a falling
-  vdd, also lifts it on a rising one. On a 1 us ramp from 0 to 3.3 V
-  vdd_ok rose at 2.51 V, and a 1 us ramp to 2.64 V gave a 0.58 us pulse
-  on vdd_ok. The first wake on that 1 us ramp, with the earlier 3 us wake
-  sequence, still gave ready 3.85 us after en with vout at 1.198 V and no
-  overshoot (design review, B5). These figures are from review runs at
-  ss_3v0_m40 with the core extracted and the detector from its schematic,
-  and were not run again with the present sequence.
+  tolerated, because the vdd-good detector holds the sequencer in OFF
+  below its rising threshold. On a 1 us ramp from 0 to 3.3 V with en
+  already high, vdd_ok rises within 35 mV of the slow-ramp threshold at
+  the three sign-off corners, and a 1 us ramp that stops 50 mV under the
+  falling threshold gives no pulse on vdd_ok (rows vdd_good_fast_rise and
+  vdd_good_stop_under, section 5.3).
 - vref is present at 0.6 V whenever en is high, because the vdd-good
   detector compares vdd against it.
 - The clock stays within 10 to 21 MHz. ready is counted in clock

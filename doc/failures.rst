@@ -567,3 +567,15 @@ names a corner outside the locked three.
     draw. The path was not kept, and the dead-zone boost of note 20 is
     still in pass_stage. These figures are from scratch runs and single
     signoff sim runs with the extracted core.
+
+33. **vdd_ok chattered at the falling threshold.** The first cut of the
+    detector's lead switching, which keeps the lead capacitor off tap
+    while ok is low (design review R3), passed every vdd_good row, but
+    the model bench's detector deck found vdd_ok rising again for 4 ns at
+    the falling threshold of a 20 mV/us ramp, so its second rise, which it
+    reads as the rising threshold, came at 2.551 V and model_wake gave no
+    figure in the first CI run. xlead_off was a fast switch. It lifted the
+    lead plate to vdd while xlead_on was still closing, and the kick
+    through the plate carried tap back over vref. xlead_off is now weak and
+    slow (0.3 by 4 um), and the detector deck gives 2.551 V falling and
+    2.678 V rising with one rise of vdd_ok.
