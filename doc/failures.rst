@@ -569,7 +569,7 @@ names a corner outside the locked three.
     signoff sim runs with the extracted core.
 
 33. **vdd_ok chattered at the falling threshold.** The first cut of the
-    detector's lead switching, which keeps the lead capacitor off tap
+    detector's xc_lead switching, which keeps that capacitor off tap
     while ok is low (design review R3), passed every vdd_good row, but
     the model bench's detector deck found vdd_ok rising again for 4 ns at
     the falling threshold of a 20 mV/us ramp, so its second rise, which it
