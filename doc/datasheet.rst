@@ -24,7 +24,8 @@ input as a linear ramp that ends on vref. Copies of the ramp current carry
 the ramp's share of the compensation and output capacitors, so the loop
 tracks the ramp without slewing. A load-edge boost drives the pass gate
 while vout moves fast, and a vdd-good detector restarts the release after
-a supply dip.
+a supply dip. A second variant of the macro (large_cap = 1) adds a 448 pF
+output bank for faster load edges (section 5.4).
 
 The block diagram below shows the blocks and their supplies. The sequencer
 and the input side of each level shifter are on dvdd, and every other
@@ -113,16 +114,17 @@ check them.
   within 1% of its final value at the slowest corner. The wake stays
   within 1 us down to 10 MHz. The clock may stop
   while en is low, since en clears the sequencer without a clock.
-- Load steps of 5 mA take 100 ns or longer, with at least 1 mA held. A
-  10 ns edge is beyond what the 60 pF on the output can absorb, and vout
-  then reaches up to 2.08 V on release and down to 0.85 V on rise over the three
-  sign-off corners (load_step bench, ``signoff run
-  signoff/regulator.toml``). From and to no load a 100 ns edge is not
-  held to the load rows' 1.08 to 1.32 V. There the rise dips to
-  1.008 V and the release peaks at 1.351 V at ff_3v6_85, and the rise
-  dips to 1.030 V at ss_3v0_m40 (``signoff sim signoff/regulator.toml
-  load_step --at iheld=0``, core extracted). The item is open (design
-  review, B4).
+- Load steps of 5 mA take 100 ns or longer, with at least 1 mA held, in
+  both variants, and no load edge comes before ready. The 60 pF of the
+  base variant cannot absorb a 10 ns edge, and vout then reaches 1.87 to
+  2.20 V on release and 0.72 to 0.89 V on rise over the three sign-off
+  corners with or without 1 mA held (load_step's release_peak_10ns_v and
+  rise_dip_10ns_v). With no other load a 100 ns edge misses the load rows'
+  1.08 to 1.32 V in both variants. In the base the release peaks at up to
+  1.351 V and the rise dips to 1.007 V at ff_3v6_85 (rows load_release and
+  load_rise, open, design review B4). ready is a count of clock cycles, so
+  a load edge during the wake can leave vout outside the 1% band after
+  ready has risen (design review V2).
 - vdd falls and returns no faster than 1 us, the case that the vdd_dip
   bench holds. A dip with 50 ns edges can pass the vdd-good detector
   unseen and lift vout to 1.34 V (review finding V3).
@@ -297,6 +299,62 @@ The thresholds are measured on a vdd ramp of 20 mV/us. With mismatch
 the rising threshold at ss_3v0_m40 reaches 2.89 V at mean + 3 sigma of
 10 samples (row vdd_good_rise_mismatch).
 
+5.4 Large-capacitor variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The variant chosen by large_cap = 1 adds the block out_cap. It contains
+36 cap_cmim units of 91 um on vout (448 pF in 0.298 mm2) and one more unit
+from vout to comp (12.4 pF, 19.8 pF of Cc in all), which keeps the loop's
+phase margin with the bank (design review, T1). Two more ramp capacitors
+make the soft start's ramp 2.7 times longer, 200 copy units carry the
+bank's share of the ramp into vout, and a trim returns the Cc copy's
+excess to comp. The power-down hold on comp and the vout discharge are
+made larger for the larger capacitors. The variant's sequencer build waits
+40 cycles from pass_en to ready instead of 16 (2.0 us at 20 MHz, 4.0 us at
+10 MHz), so that ready follows the 1% point of the slowest mismatch sample.
+
+The next table gives the variant's figures over the three sign-off
+corners. They come from the clean-clone CI run of commit 2e7435e
+(``signoff run signoff/regulator.toml``, transistors with the sequencer in
+d_cosim, core extracted, out_cap and the other blocks from their
+schematics). With no other load the 10 ns edges settle only after more
+than 3.5 us.
+
+=========================================  ===============  ==============  ==========
+Figure, large_cap = 1                      Worst            Corner          Limit
+=========================================  ===============  ==============  ==========
+Wake to 1%, 1 mA                           1.666 us         ss_3v0_m40      3 us
+Wake to 1%, 1 mA, 10 mismatch samples      1.42 to 1.82 us  ss_3v0_m40      3 us
+vout when ready rises, 1 mA                1.1976 V         ss_3v0_m40      1.164 V
+ready after the 1% point, 10 samples       0.429 us         ss_3v0_m40      0 us
+ready after the 1% point, 10 MHz           2.709 us         ss_3v0_m40      0 us
+Loop phase margin, no load                 56.8 deg         ff_3v6_85       45 deg
+Loop gain margin, no load                  21.8 dB          ff_3v6_85       10 dB
+Supply rejection at 10 kHz, 1 mA           70.8 dB          ff_3v6_85       40 dB
+Power-down current                         0.0058 uA        ff_3v6_85       1 uA
+Peak vout, 10 ns release                   1.420 V, open    ss_3v0_m40      1.26 V
+Lowest vout, 10 ns rise                    0.963 V, open    ff_3v6_85       1.14 V
+Settling after a 10 ns edge, 1 mA held     0.450 us         ss_3v0_m40      1 us
+=========================================  ===============  ==============  ==========
+
+The 10 ns rows are open (rows edge_release, edge_rise and edge_settle with
+their mismatch rows). The bank carries the 5 mA for about 25 ns, until
+the loop has turned the pass device off, because the class-AB fast path
+that was to move the gate within 5 ns is not built (failure notes 30 to
+32). At tt_3v3_27 with 1 mA held the release then rings down to 1.12 V and
+the rise overshoots to 1.25 V while the load-edge boost engages in bursts
+(section 6). With no other load the bank drains through
+the divider alone after a release, and vout is still outside the 1% band
+3.5 us later. For 100 ns edges the variant is no better than the base.
+With 1 mA held its release peaks at 1.285 V and its rise dips to 1.111 V
+at tt_3v3_27, and with no other load its rise dips to 1.058 V at
+ff_3v6_85 and rings for about 0.4 us (design review V5, single runs of
+``signoff sim signoff/regulator.toml load_step --at large_cap=1``). When
+en is raised again 50 ns after a power-down at full load, comp falls to
+-0.34 V for 47 ns at ss_3v0_m40 (design review V1). A gap of 100 ns with
+no load at ff_3v6_85 left comp at -0.13 V, and no shortest safe gap has
+been established.
+
 6 Typical curves
 ----------------
 
@@ -315,6 +373,12 @@ Supply rejection at 1 mA:
 Load step, 5 mA released and applied with 100 ns edges:
 
 .. image:: img/load_step.png
+
+Load edges of 10 and 100 ns in both variants at tt_3v3_27, 1 mA held
+(``make datasheet-plots``, load_edge and load_step with large_cap = 0 and
+1):
+
+.. image:: img/load_edges.png
 
 Output noise density at 1 mA (estimate from .noise):
 

@@ -750,3 +750,177 @@ mismatch for the preset at ss_3v0_m40 and tt_3v3_27, a dip to 0 V,
 load_step at ff_3v6_85, boost_loop, loop, psrr, noise, iq, or the 10 MHz
 wake. The cut of the preset to an eighth of the copy came after this
 review and was not reviewed.
+
+1.8 Review of the large-capacitor mode
+==========================================================================
+
+The load-transient mode adds a variant of the macro, chosen by the deck
+parameter large_cap = 1, with an output bank in its own block out_cap
+(448 pF of cap_cmim on vout and 12.4 pF more Cc), the soft start's share of
+both, larger power-down holds, and a sequencer build that waits 40 cycles
+from pass_en to ready instead of 16. The vdd-good detector's lead now acts
+on falls only. The class-AB fast path that the plan puts in front of the
+gate was tried three times and not kept (failure notes 30 to 32), so the
+dead-zone boost is still in pass_stage. R1 to R3 and T1 to T5 are the
+findings of the review of the third landing and of the plan's section on
+the mode. V1 to V5 were reported by one reviewer who had no part in the
+variant, who read the specification, the plan and the blocks and ran
+concrete cases at the worst corners on commit 45e9c34 (ea_core extracted,
+the other blocks from their schematics). Figures named by a row come from
+the clean-clone CI run of commit 2e7435e (``signoff run signoff/regulator.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - 5 to 0 mA in 10 ns with 1 mA held reached 2.08 V at ss_3v0_m40 and
+       rang down to about 1.0 V, and 0 to 5 mA in 10 ns dipped to 0.89 V.
+     - damages the 1.2 V front end
+     - Partly. The large-capacitor variant holds the release to
+       1.397 to 1.420 V and the rise to 0.963 to 1.040 V (rows edge_release and
+       edge_rise, open). The class-AB path that was to move the gate
+       within 5 ns is not built (failure notes 30 to 32). load_step
+       prints the base's 10 ns figures and the datasheet states them.
+     - rows edge_release, edge_rise, edge_settle and their mismatch rows
+       (open). load_step's release_peak_10ns_v and rise_dip_10ns_v.
+   * - R2
+     - On 100 ns edges vout moved in bursts about 40 ns apart while the
+       boost engaged, and the boost held active peaked 12.4 to 13.4 dB.
+     - a limit met by a limit cycle
+     - Not repaired. The class-AB path that was to replace the boost is
+       not built. The boost's own bench now shows that it gives 0.11 uA
+       or less on a 30 mV step, because that error stays in its dead
+       zone.
+     - rows boost_peaking, boost_pull_up and boost_pull_down (open) and
+       boost_standing (met).
+   * - R3
+     - On a 1 us vdd ramp vdd_ok rose at 2.51 V against 2.79 V, and a 1 us
+       ramp that stopped under the falling threshold pulsed vdd_ok.
+     - misleads the host
+     - xc_lead joins tap only once good is up, and a gate capacitor from
+       vdd to tap makes up the comparator's 75 ns delay on rises. ok now
+       rises within -27 to +35 mV of the slow-ramp threshold and gives no
+       pulse. With mismatch at ss_3v0_m40 the fast-ramp error spread from
+       -68 to +21 mV over 10 samples (run on the first cut, before the slower
+       xlead_off of failure note 33), two samples beyond 50 mV, because
+       the comparator's delay and the slow threshold vary apart. No
+       mismatch row holds it, and it is a listed miss.
+     - rows vdd_good_fast_rise and vdd_good_stop_under. Planted fault
+       vdd_good_lead (xc_lead tied to tap again) fails
+       vdd_good_fast_rise at -338 to -498 mV.
+   * - T1
+     - The bank alone left the loop 24.7 degrees at tt_3v3_27 and 21.8 at
+       ff_3v6_85 at no load.
+     - breaks large_cap_pm
+     - out_cap adds one 12.4 pF unit from vout to comp, 19.8 pF of Cc in
+       all.
+     - rows large_cap_pm (56.8 degrees at ff_3v6_85 with no load, the least) and loop_gm in both variants
+       (21.8 dB in the variant and 14.0 dB in the base, the least).
+   * - T2
+     - With 20 pF of Cc the wake took 3.09 us at ss_3v0_m40, and vout was
+       1.174 to 1.183 V when ready rose.
+     - breaks large_cap_wake, ready before 1%
+     - The variant keeps the 1 us sequence with a ramp 2.7 times longer
+       and copies for the bank, and its sequencer build counts 40 cycles
+       from pass_en to ready.
+     - rows large_cap_wake (1.11 to 1.67 us), large_cap_function,
+       large_cap_wake_mismatch, large_cap_ready_mismatch and
+       large_cap_ready_slow_clock. The logic bench and the flow run both
+       builds.
+   * - T3
+     - From no load a release leaves the bank to drain through the divider
+       alone, 1.95 us for a 60 mV peak at ss_3v0_m40.
+     - breaks edge_settle
+     - Not repaired. The vout sink belongs to the class-AB path, which is
+       not built. With no other load vout is still outside the band
+       3.5 us after the release.
+     - row edge_settle (open).
+   * - T4
+     - vout coupled straight onto class-AB gates gives under 20 uA within
+       60 mV from 5 uA standing.
+     - breaks edge_release and edge_rise, or iq
+     - The path with a gain stage was built and dropped. Its stages rest
+       at 0.75 uA and need tens of ns to swing their outputs, so a path
+       strong enough to matter rang, and one weak enough to be stable gave
+       2 to 7 uA at 30 mV and upset the wake (failure notes 30 and 32).
+     - the path's own bench was run in scratch form and is not kept. The
+       boost's bench, boost_drive, runs the same test on what remains.
+   * - T5
+     - A bleeder or a gate clamp costs iq and does little.
+     - budget error
+     - Neither was added.
+     - rows iq and iq_mismatch.
+   * - V1
+     - Variant, 5 mA at ss_3v0_m40, en low for 50 ns only: bias_en and
+       amp_en rise again while the discharge is still emptying the bank
+       at 15 V/us, both comp holds let go, and the 19.8 pF of Cc pulls
+       comp to -0.339 V for 47 ns (base -0.108 V). The wake that follows
+       is normal.
+     - forward-biases n+ junctions on comp
+     - Not repaired. Halving out_cap's discharge switch made it worse
+       (-0.50 V), because more of vout's fall then comes after the
+       release. A hold on comp until pass_en would also move the gate
+       preset, and a minimum off time would need the clock while en is
+       low. The item is open in the list of pending rows.
+     - the reviewer's deck (en low from 3.0 to 3.05 us) and the rerun
+       with the smaller switch. No row holds it.
+   * - V2
+     - Variant, ss_3v0_m40, 1 mA held, 10 ns edges at 1.0 and 1.9 us,
+       before ready: after the release vout rings at about 5.5 MHz, ready
+       rises at 2.454 us with vout at 1.1926 V, and vout then leaves the
+       1% band for 30 ns.
+     - misleads the host
+     - None. ready is a count, and the receiver loads the regulator only
+       at ready. The datasheet's host conditions say so.
+     - the reviewer's deck. No row holds it.
+   * - V3
+     - Variant at 10 MHz: ready is due 4.7 us after en, after the wake
+       bench's 4.5 us run, so no figure was measured.
+     - an unchecked corner of the clock range
+     - The wake bench runs the variant to 40 clock periods past 2.5 us,
+       and a row holds ready after the 1% point at 10 MHz.
+     - row large_cap_ready_slow_clock.
+   * - V4
+     - Power-down at full load, both variants: the boost's mirror inputs
+       fall to -0.60 V for about 1 ns at ff_3v6_85 (the bias_en fall
+       kicks sink_ref through xkick_sink), fb_copy to -0.46 V for 48 ns
+       (vout's fall through xcopy_cap), and rep_a in the cascode bias to
+       -0.46 V at ss_3v0_m40.
+     - short substrate injection
+     - fb_copy is now joined to fb while pass_en is low (xpark_copy). The
+       mirror inputs and rep_a are not repaired.
+     - the reviewer's decks. No row holds it, because ipd releases its
+       load before the power-down.
+   * - V5
+     - Variant, 100 ns rise from no load at ff_3v6_85: 1.058 V, then four
+       swings of about 110 ns outside the 1% band. The release peaks at
+       1.291 V and settles in 2.24 us.
+     - a limit missed and a ring
+     - Not repaired, as for the base's no-load rows (B4). The datasheet
+       gives the variant's 100 ns figures.
+     - ``signoff sim signoff/regulator.toml load_step --at large_cap=1
+       --at iheld=0``. No row holds the variant.
+
+The reviewer also ran these and found them sound, on the same commit. The
+loop at ff_3v6_85 with no load had 56.8 degrees and 21.8 dB. The wake with
+no load at ff_3v6_85 reached 1% in 1.03 us at 20 MHz with 1.7 mV of
+overshoot and no ring, and ready came 1.22 us after the 1% point. The wake
+at ss_3v0_m40 with 1 mA took 1.66 us nominally and 1.43 to 1.68 us in two
+mismatch samples, with ready at least 0.57 us after the 1% point. In
+power-down at full load the current from vdd was 8.3 nA at ff_3v6_85 and
+2.2 nA at ss_3v0_m40, vout fell to 12 mV within 76 and 92 ns, and comp
+stayed above -0.032 V. A vdd dip to 0 V or 1.6 V with no load at
+ss_3v0_m40 peaked at 1.2006 V and returned within 0.53 mV. en raised again
+after 100 ns with no load at ff_3v6_85 left comp at -0.128 V and the next
+wake normal. The reviewer did not run the load_edge rows, psrr, iq,
+dc_out or noise in the variant, the loop at ss_3v0_m40, tt_3v3_27 or
+5 mA, vdd_dip with a load, any case at tt_3v3_27, or mismatch on the hand
+decks. With fb_copy now held in power-down (V4), the power-down deck at
+ff_3v6_85 in the base gives fb_copy -0.235 V instead of -0.457 V, run
+once here.

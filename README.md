@@ -68,11 +68,13 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file.
 The table gives the worst figure of each row over the corners that the row
 names, with the corner where it occurs. The figures come from
 `signoff run signoff/regulator.toml` in the clean-clone CI run of commit
-ebdf719, which ends SIGNOFF OPEN with two rows open, wake_dip and
-boost_peaking (`signoff/pending`). `signoff run signoff/ea_core.toml` ends
-SIGNOFF PASS. Every bench simulates the error amplifier core as extracted
-from its layout and the other blocks from their schematics with estimated
-wire loads. The corners are tt_3v3_27, ss_3v0_m40 and ff_3v6_85. The
+2e7435e. That run ended SIGNOFF FAIL only because model_wake gave no figure
+(the model bench did not read out_cap); the next commit, 1 line in
+`signoff/regulator.toml`, mends that, and its CI run is given below. Every
+other failing row is on `signoff/pending`. `signoff run
+signoff/ea_core.toml` ends SIGNOFF PASS. Every bench simulates the error
+amplifier core as extracted from its layout and the other blocks from their
+schematics. The corners are tt_3v3_27, ss_3v0_m40 and ff_3v6_85. The
 datasheet (`doc/datasheet.rst`) gives the least, typical and greatest
 figures.
 
@@ -81,69 +83,81 @@ figures.
 | vout, 0 and 5 mA, mean +- 3 sigma of 20 samples | 1.164 to 1.236 V | 1.1859 to 1.2117 V | ff_3v6_85 | extracted core |
 | iq, no load | at most 120 uA | 103.8 uA | tt_3v3_27 | extracted core |
 | ipd, power-down | at most 1 uA | 0.0054 uA | ff_3v6_85 | extracted core |
-| wake, 1 mA, sequencer acting | at most 3 us | 0.627 us | ss_3v0_m40 | extracted core |
+| wake, 1 mA, sequencer acting | at most 3 us | 0.626 us | ss_3v0_m40 | extracted core |
 | loop_pm, 0 and 5 mA | at least 45 deg | 59.5 deg | ff_3v6_85, 0 mA | extracted core |
 | psrr at 10 kHz, 1 mA | at least 40 dB | 77.1 dB | ff_3v6_85 | extracted core |
 | ea_gain | at least 60 dB | 80.7 dB | ff_3v6_85 | extracted core |
 | function_typical, vout at ready | 1.164 to 1.236 V | 1.199 V | tt_3v3_27 | extracted core |
 | function, vout at ready | 1.164 to 1.236 V | 1.1985 V | ss_3v0_m40 | extracted core |
 | ref_start | at most 1 us | 0.48 us | ss_3v0_m40 | schematic |
-| model_wake, model against transistors | at most 15% | 12.8% | tt_3v3_27 | model |
-| logic_bench, failures | 0 | 0 | (RTL) | RTL and model |
-| logic_reset, unknown outputs | 0 | 0 | (RTL) | RTL |
-| flow_violations, routing | 0 | 0 | (flow) | OpenROAD flow |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 19.1 ns, 0.10 ns | slow and fast libraries | OpenROAD flow |
+| model_wake, model against transistors | at most 15% | no figure in this run | tt_3v3_27 | model |
+| logic_bench, failures, both builds | 0 | 0 | (RTL) | RTL and model |
+| logic_reset, unknown outputs, both builds | 0 | 0 | (RTL) | RTL |
+| flow_violations, routing, both builds | 0 | 0 | (flow) | OpenROAD flow |
+| flow_setup_slack, flow_hold_slack, both builds | at least 0 ns | 19.1 ns, 0.10 ns | slow and fast libraries | OpenROAD flow |
+| edge_release, 10 ns, large_cap = 1 | at most 1.26 V | 1.420 V, open | ss_3v0_m40, no load | extracted core |
+| edge_rise, 10 ns, large_cap = 1 | at least 1.14 V | 0.963 V, open | ff_3v6_85, no load | extracted core |
+| edge_settle, large_cap = 1 | at most 1 us | 3.5 us, open (0.450 us with 1 mA held) | no load | extracted core |
+| edge_release_mismatch, edge_rise_mismatch, 10 samples | at most 1.26 V, at least 1.14 V | 1.429 V, 0.959 V, open | ss_3v0_m40, ff_3v6_85 | extracted core |
+| large_cap_pm, 0 and 5 mA | at least 45 deg | 56.8 deg | ff_3v6_85, 0 mA | extracted core |
+| large_cap_wake, 1 mA | at most 3 us | 1.666 us | ss_3v0_m40 | extracted core |
+| large_cap_function, vout at ready | 1.164 to 1.236 V | 1.1976 V | ss_3v0_m40 | extracted core |
+| large_cap_psrr at 10 kHz, 1 mA | at least 40 dB | 70.8 dB | ff_3v6_85 | extracted core |
 | iq_mismatch, mean + 3 sigma of 20 samples (project row) | at most 120 uA | 110.0 uA | tt_3v3_27 | extracted core |
-| wake_mismatch, 10 samples (project row) | at most 1 us | 0.746 us | ss_3v0_m40 | extracted core |
-| wake_fast, 1 mA (project row) | at most 1 us | 0.627 us | ss_3v0_m40 | extracted core |
+| wake_mismatch, 10 samples (project row) | at most 1 us | 0.722 us | ss_3v0_m40 | extracted core |
+| wake_fast, 1 mA (project row) | at most 1 us | 0.626 us | ss_3v0_m40 | extracted core |
 | wake_slow_clock, sequencer at 10 MHz (project row) | at most 1 us | 0.749 us | ss_3v0_m40 | extracted core |
-| wake_dip, fall of vout during the rise (project row) | at most 10 mV | 40.1 mV, open | ff_3v6_85 | extracted core |
-| wake_overshoot, no load and 1 mA (project row) | at most 120 mV | 59.6 mV | ff_3v6_85, no load | extracted core |
-| ready_after_settle, no load and 1 mA (project row) | at least 0 us | 0.278 us | ff_3v6_85, no load | extracted core |
-| ready_after_settle_mismatch, 10 samples, no load (project row) | at least 0 us | 0.117 us | ff_3v6_85 | extracted core |
+| wake_dip, fall of vout during the rise (project row) | at most 10 mV | 40.3 mV, open | ff_3v6_85 | extracted core |
+| wake_overshoot, no load and 1 mA (project row) | at most 120 mV | 60.5 mV | ff_3v6_85, no load | extracted core |
+| ready_after_settle, no load and 1 mA (project row) | at least 0 us | 0.275 us | ff_3v6_85, no load | extracted core |
+| ready_after_settle_mismatch, 10 samples, no load (project row) | at least 0 us | 0.114 us | ff_3v6_85 | extracted core |
 | loop_gm (project row) | at least 10 dB | 14.0 dB | ff_3v6_85, 5 mA | extracted core |
+| large_cap_gm, large_cap_overshoot, large_cap_ready (project rows) | at least 10 dB, at most 120 mV, at least 0 us | 21.8 dB, 1.68 mV, 0.585 us | ff_3v6_85, ss_3v0_m40 | extracted core |
+| large_cap_wake_mismatch, large_cap_ready_mismatch, 10 samples (project rows) | at most 3 us, at least 0 us | 1.822 us, 0.429 us | ss_3v0_m40 | extracted core |
+| large_cap_ready_slow_clock, 10 MHz (project row) | at least 0 us | 2.709 us | ss_3v0_m40 | extracted core |
+| large_cap_ipd, large_cap_pd_comp_low, large_cap_pd_fold_low (project rows) | at most 1 uA, at least -0.3 V | 0.0058 uA, -0.020 V, -0.028 V | ff_3v6_85 | extracted core |
 | powerup_ramp, powerup_nodvdd (project rows) | at most 0.3 V | 0.4 mV | ff_3v6_85 | schematic |
-| ea_gain_mismatch, 10 samples (project row) | at least 60 dB | 79.9 dB | ff_3v6_85 | extracted core |
+| ea_gain_mismatch, 10 samples (project row) | at least 60 dB | 79.7 dB | ff_3v6_85 | extracted core |
 | ref_ramp_start, 10 us vdd ramp (project row) | at most 8.3 us | 5.94 us | ss_3v0_m40 | schematic |
 | pd_comp_low, pd_fold_low (project rows) | at least -0.3 V | -0.019 V, -0.031 V | ff_3v6_85 | extracted core |
 | boost_down_rest, boost_up_rest, 20 samples (project rows) | at most 0.3 V | 0.144 V, 0.144 V | ff_3v6_85 | extracted core |
-| load_release, 5 to 0 mA in 100 ns, 1 mA held (project row) | at most 1.32 V | 1.295 V | ff_3v6_85 | extracted core |
-| load_rise, 0 to 5 mA in 100 ns, 1 mA held (project row) | at least 1.08 V | 1.112 V | ff_3v6_85 | extracted core |
-| load_release_mismatch, load_rise_mismatch, 20 samples (project rows) | at most 1.32 V, at least 1.08 V | 1.311 V, 1.098 V | ss_3v0_m40 | extracted core |
+| boost_standing, boost alone, 10 samples (project row) | at most 5 uA | 3.91 uA | ff_3v6_85 | schematic |
+| boost_pull_up, boost_pull_down, 30 mV steps, 10 samples (project rows) | at least 150 uA | 0.0001 uA, 0.0006 uA, open | ss_3v0_m40 | schematic |
+| load_release, 5 to 0 mA in 100 ns, no load and 1 mA held (project row) | at most 1.32 V | 1.351 V, open (1.288 V with 1 mA) | ff_3v6_85, no load | extracted core |
+| load_rise, 0 to 5 mA in 100 ns, no load and 1 mA held (project row) | at least 1.08 V | 1.007 V, open (1.113 V with 1 mA) | ff_3v6_85, no load | extracted core |
+| load_release_mismatch, load_rise_mismatch, 20 samples (project rows) | at most 1.32 V, at least 1.08 V | 1.350 V, 1.022 V, open (met with 1 mA) | ss_3v0_m40, no load | extracted core |
 | load_release_ring, load_rise_ring (project rows) | at least 1.19 V, at most 1.21 V | 1.1994 V, 1.1995 V | every corner | extracted core |
 | boost_peaking, boost held active (project row) | at most 6 dB | 14.0 dB, open | tt_3v3_27 | extracted core |
-| vdd_dip_peak, vdd to 0 V or 1.6 V and back in 1 us (project row) | at most 1.32 V | 1.302 V | ff_3v6_85, to 0 V | extracted core |
+| vdd_dip_peak, vdd to 0 V or 1.6 V and back in 1 us (project row) | at most 1.32 V | 1.299 V | ff_3v6_85, to 0 V | extracted core |
 | vdd_dip_return (project row) | 1.164 to 1.236 V | 1.1995 V | every corner | extracted core |
-| vdd_good_rise, vdd_good_fall (project rows) | at most 2.95 V, at least 2.3 V | 2.790 V, 2.439 V | ss_3v0_m40, ff_3v6_85 | schematic |
-| vdd_good_rise_mismatch, mean + 3 sigma of 10 samples (project row) | at most 2.98 V | 2.887 V | ss_3v0_m40 | schematic |
-| vdd_good_hysteresis, vdd_good_start (project rows) | at least 50 mV, at most 100 ns | 124 mV, 36 ns | ss_3v0_m40 | schematic |
-| wake_stretch (stretch) | at most 1 us | 0.627 us, met | ss_3v0_m40 | extracted core |
+| vdd_good_rise, vdd_good_fall (project rows) | at most 2.95 V, at least 2.3 V | 2.792 V, 2.439 V | ss_3v0_m40, ff_3v6_85 | schematic |
+| vdd_good_rise_mismatch, mean + 3 sigma of 10 samples (project row) | at most 2.98 V | 2.840 V | ss_3v0_m40 | schematic |
+| vdd_good_hysteresis, vdd_good_start (project rows) | at least 50 mV, at most 100 ns | 126 mV, 36 ns | ss_3v0_m40, ff_3v6_85 | schematic |
+| vdd_good_fast_rise, 1 us ramp (project row) | -50 to +50 mV | +34.8 mV | ff_3v6_85 | schematic |
+| vdd_good_stop_under, pulses (project row) | 0 | 0 | every corner | schematic |
+| wake_stretch (stretch) | at most 1 us | 0.626 us, met | ss_3v0_m40 | extracted core |
 | ea_ugbw into 5 pF (stretch) | at least 3 MHz | 5.51 MHz | ss_3v0_m40 | extracted core |
 
-The wake is 0.40 to 0.63 us over the three corners at 20 MHz, and ready
-rises 1.05 us after en. vout falls back by 14 to 40 mV when the soft
-start's ramp ends, which misses the project's 10 mV row wake_dip (failure
-note 27), and with no load it overshoots its final value by up to 60 mV.
-The restarted wake after a vdd dip to 0 V with no load peaks at 1.302 V,
-18 mV under the row's 1.32 V. No run of that sign-off needed ngspice's
-transient fallback for its operating point. The wake bench gives every
-node 1 TOhm to ground for that reason (failure note 22).
+The base macro wakes in 0.39 to 0.63 us over the three corners at 20 MHz,
+and the large-capacitor variant (large_cap = 1, 448 pF more on vout) in
+1.11 to 1.67 us, with ready 2.0 us after pass_en. vout falls back by 14 to
+40 mV when the soft start's ramp ends in the base, which misses the
+project's 10 mV row wake_dip (failure note 27). The class-AB fast path that
+was to hold 10 ns load edges and 100 ns edges from no load was tried three
+times and not kept (failure notes 30 to 32), so the edge rows of the
+variant, the base's 100 ns rows with no other load and the boost's own
+rows are open, each with its reason in `signoff/pending`. The list also
+holds a power-down case of the variant found in review (design review,
+V1), the drawing of pass_stage, ref_beta and out_cap, and the CI time.
 
-Two items outside CI are open in `signoff/pending`: the load rows at slow
-MOS with wcs passives, 3.0 V, 85 C (`doc/corners.rst`), and 5 mA edges
-from and to no load, which the load rows do not hold (design review B4).
-The list also holds the load-transient mode and the drawing of pass_stage
-and ref_beta, which are not built yet.
-
-Load edges faster than 100 ns and vdd edges faster than 1 us are outside
-the rows, and the datasheet states both limits as host conditions.
-
-The four planted faults are each caught: discharge_polarity (a swapped
+The five planted faults are each caught: discharge_polarity (a swapped
 discharge gate, caught by iq), ramp_capacitor (the soft start's ramp
 capacitor drawn four times too large, which also moves the model's wake,
 caught by wake_fast), sync_skip (the sequencer taking en from the first
-synchroniser stage, caught by logic_bench) and mirror_drain (a top mirror device drawn onto
-the wrong drain in the layout, caught by LVS in `signoff/ea_core.toml`).
+synchroniser stage, caught by logic_bench), vdd_good_lead (the detector's
+lead capacitor tied straight to its tap, caught by vdd_good_fast_rise) and
+mirror_drain (a top mirror device drawn onto the wrong drain in the layout,
+caught by LVS in `signoff/ea_core.toml`).
 
 ## 3 Use
 
@@ -186,14 +200,17 @@ except through `make test` and `signoff run`.
 | `make corners` | the benches at the locked corners and ten crossings, table in `doc/corners.rst` | 18 min |
 | `make datasheet-plots` | the datasheet's curves in `doc/img/` | 1 min 27 s |
 | `make datasheet-table` | the datasheet's characteristics table from the last `make signoff` | under 1 s |
-| `make signoff` | `signoff run signoff/regulator.toml`, every row, mismatch samples and planted faults | 21 min |
+| `make signoff` | `signoff run signoff/regulator.toml`, every row, mismatch samples and planted faults | 32 min |
 
 The times are wall-clock times on 8 cores after `make layout`, which
 every target that simulates the regulator runs first. `make corners`,
 `make sim` and `make model-params` were timed while other simulations shared the cores, so
-alone they take less. `bash .ci/run` took 21 min 48 s on a clean clone of
-commit ebdf719 with an empty HOME, with nothing else running, and 23 min 0 s
-on commit ca6c4cc, whose sign-off figures are the same.
+alone they take less. `bash .ci/run` took 35 min 49 s on a clean clone of
+commit 2e7435e with an empty HOME, of which the regulator's rows took
+31 min 39 s. That is over the 30 minutes the project allows, and the item
+is open in `signoff/pending`. The wake bench (48 runs, the variant's runs
+4 to 5.5 us long), load_step (46 runs) and load_edge (26 runs) take most
+of it.
 
 The error amplifier core is drawn by `layout/ea_core.py`, a KLayout script
 that places the kit's SG13_dev cells and wires them. `make layout` writes
