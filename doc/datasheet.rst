@@ -374,9 +374,10 @@ Load step, 5 mA released and applied with 100 ns edges:
 
 .. image:: img/load_step.png
 
-Load edges of 10 and 100 ns in both variants at tt_3v3_27, 1 mA held
-(``make datasheet-plots``, load_edge and load_step with large_cap = 0 and
-1):
+Load edges of 10 and 100 ns in both variants at tt_3v3_27, 1 mA held. The
+curve was drawn on commit 45e9c34 by the two commands for it in ``make
+datasheet-plots`` (load_edge and load_step with large_cap = 0 and 1); the
+other curves were not drawn again.
 
 .. image:: img/load_edges.png
 

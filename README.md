@@ -69,8 +69,9 @@ The table gives the worst figure of each row over the corners that the row
 names, with the corner where it occurs. The figures come from
 `signoff run signoff/regulator.toml` in the clean-clone CI run of commit
 2e7435e. That run ended SIGNOFF FAIL only because model_wake gave no figure
-(the model bench did not read out_cap); the next commit, 1 line in
-`signoff/regulator.toml`, mends that, and its CI run is given below. Every
+(the model bench did not read out_cap). The next commit adds out_cap to
+that bench's cell list and regenerates one fault patch, and its CI run is
+given in section 3. Every
 other failing row is on `signoff/pending`. `signoff run
 signoff/ea_core.toml` ends SIGNOFF PASS. Every bench simulates the error
 amplifier core as extracted from its layout and the other blocks from their
@@ -90,7 +91,7 @@ figures.
 | function_typical, vout at ready | 1.164 to 1.236 V | 1.199 V | tt_3v3_27 | extracted core |
 | function, vout at ready | 1.164 to 1.236 V | 1.1985 V | ss_3v0_m40 | extracted core |
 | ref_start | at most 1 us | 0.48 us | ss_3v0_m40 | schematic |
-| model_wake, model against transistors | at most 15% | no figure in this run | tt_3v3_27 | model |
+| model_wake, model against transistors | at most 15% | 12.6% (CI run of 3c78f91) | tt_3v3_27 | model |
 | logic_bench, failures, both builds | 0 | 0 | (RTL) | RTL and model |
 | logic_reset, unknown outputs, both builds | 0 | 0 | (RTL) | RTL |
 | flow_violations, routing, both builds | 0 | 0 | (flow) | OpenROAD flow |
@@ -207,7 +208,8 @@ every target that simulates the regulator runs first. `make corners`,
 `make sim` and `make model-params` were timed while other simulations shared the cores, so
 alone they take less. `bash .ci/run` took 35 min 49 s on a clean clone of
 commit 2e7435e with an empty HOME, of which the regulator's rows took
-31 min 39 s. That is over the 30 minutes the project allows, and the item
+31 min 39 s, and 33 min 46 s on commit 3c78f91, which ended SIGNOFF OPEN
+with every failing row on the pending list (regulator rows 29 min 48 s). That is over the 30 minutes the project allows, and the item
 is open in `signoff/pending`. The wake bench (48 runs, the variant's runs
 4 to 5.5 us long), load_step (46 runs) and load_edge (26 runs) take most
 of it.
