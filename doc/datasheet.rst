@@ -85,7 +85,7 @@ dvdd                               1.08 V        1.2 V       1.32 V
 Ambient temperature                -40 C         27 C        85 C
 vref                               \-            0.600 V     \-
 Load current                       0 mA          \-          5 mA
-Load capacitance (besides the      \-            10 pF       \-
+Load capacitance (besides the      \-            10 pF       10 pF
 on-chip 50 pF)
 clk frequency                      10 MHz        20 MHz      21 MHz
 Load edge, 5 mA step               100 ns        \-          \-
@@ -125,6 +125,8 @@ check them.
   load_rise, open, design review B4). ready is a count of clock cycles, so
   a load edge during the wake can leave vout outside the 1% band after
   ready has risen (design review V2).
+- vout carries at most 10 pF besides the on-chip 50 pF. With 100 pF the
+  loop phase margin at no load falls below 45 degrees (design review D1).
 - vdd falls and returns no faster than 1 us, the case that the vdd_dip
   bench holds. A dip with 50 ns edges can pass the vdd-good detector
   unseen and lift vout to 1.34 V (review finding V3).
@@ -262,11 +264,13 @@ release (failure notes 27 and 28).
 5.2 Power-down
 ~~~~~~~~~~~~~~
 
-en low or rst_n low clears the sequencer at once, without a clock, and
-takes bias_en and amp_en low with it. The pass gate is then pulled to vdd,
-vout is discharged to vss through a switch, the soft start is cleared and
-the amplifier's internal nodes are held near vss. Only leakage flows from
-vdd (section 4).
+en low clears the sequencer at once, without a clock, and takes bias_en
+and amp_en low with it. The pass gate is then pulled to vdd, vout is
+discharged to vss through a switch, the soft start is cleared and the
+amplifier's internal nodes are held near vss. Only leakage flows from vdd
+(section 4). rst_n low clears the sequencer in the same way, but the
+vdd-good detector follows en alone and still draws 2.3 to 3.8 uA, so
+power-down needs en low.
 
 5.3 Supply dips
 ~~~~~~~~~~~~~~~
@@ -320,22 +324,22 @@ d_cosim, core extracted, out_cap and the other blocks from their
 schematics). With no other load the 10 ns edges settle only after more
 than 3.5 us.
 
-=========================================  ===============  ==============  ==========
-Figure, large_cap = 1                      Worst            Corner          Limit
-=========================================  ===============  ==============  ==========
-Wake to 1%, 1 mA                           1.666 us         ss_3v0_m40      3 us
-Wake to 1%, 1 mA, 10 mismatch samples      1.42 to 1.82 us  ss_3v0_m40      3 us
-vout when ready rises, 1 mA                1.1976 V         ss_3v0_m40      1.164 V
-ready after the 1% point, 10 samples       0.429 us         ss_3v0_m40      0 us
-ready after the 1% point, 10 MHz           2.709 us         ss_3v0_m40      0 us
-Loop phase margin, no load                 56.8 deg         ff_3v6_85       45 deg
-Loop gain margin, no load                  21.8 dB          ff_3v6_85       10 dB
-Supply rejection at 10 kHz, 1 mA           70.8 dB          ff_3v6_85       40 dB
-Power-down current                         0.0058 uA        ff_3v6_85       1 uA
-Peak vout, 10 ns release                   1.420 V, open    ss_3v0_m40      1.26 V
-Lowest vout, 10 ns rise                    0.963 V, open    ff_3v6_85       1.14 V
-Settling after a 10 ns edge, 1 mA held     0.450 us         ss_3v0_m40      1 us
-=========================================  ===============  ==============  ==========
+==================================================  ===============  ==============  ==========
+Figure, large_cap = 1                               Worst            Corner          Limit
+==================================================  ===============  ==============  ==========
+Wake to 1%, 1 mA                                    1.666 us         ss_3v0_m40      3 us
+Wake to 1%, 1 mA, 10 mismatch samples               1.42 to 1.82 us  ss_3v0_m40      3 us
+vout when ready rises, 1 mA                         1.1976 V         ss_3v0_m40      1.164 V
+ready after the 1% point, 10 samples                0.429 us         ss_3v0_m40      0 us
+ready after the 1% point, 10 MHz                    2.709 us         ss_3v0_m40      0 us
+Loop phase margin, no load, at the amplifier input  56.8 deg         ff_3v6_85       45 deg
+Loop gain margin, no load                           21.8 dB          ff_3v6_85       10 dB
+Supply rejection at 10 kHz, 1 mA                    70.8 dB          ff_3v6_85       40 dB
+Power-down current                                  0.0058 uA        ff_3v6_85       1 uA
+Peak vout, 10 ns release                            1.420 V, open    ss_3v0_m40      1.26 V
+Lowest vout, 10 ns rise                             0.963 V, open    ff_3v6_85       1.14 V
+Settling after a 10 ns edge, 1 mA held              0.450 us         ss_3v0_m40      1 us
+==================================================  ===============  ==============  ==========
 
 The 10 ns rows are open (rows edge_release, edge_rise and edge_settle with
 their mismatch rows). The bank carries the 5 mA for about 25 ns, until
@@ -362,7 +366,9 @@ Each curve below is drawn by ``make datasheet-plots``
 (scripts/datasheet_plots.py) from the loop, psrr, load_step and noise
 benches at the three corners, on transistors with the core extracted.
 
-Loop gain and phase at no load and at 5 mA:
+Loop gain and phase at no load and at 5 mA. The loop is broken at the
+amplifier input, so the local loop through Cc stays closed in these
+curves, and its pole pair sets the gain margin at 5 mA.
 
 .. image:: img/loop_gain.png
 

@@ -85,7 +85,7 @@ figures.
 | iq, no load | at most 120 uA | 103.8 uA | tt_3v3_27 | extracted core |
 | ipd, power-down | at most 1 uA | 0.0054 uA | ff_3v6_85 | extracted core |
 | wake, 1 mA, sequencer acting | at most 3 us | 0.626 us | ss_3v0_m40 | extracted core |
-| loop_pm, 0 and 5 mA | at least 45 deg | 59.5 deg | ff_3v6_85, 0 mA | extracted core |
+| loop_pm at the amplifier input, 0 and 5 mA | at least 45 deg | 59.5 deg | ff_3v6_85, 0 mA | extracted core |
 | psrr at 10 kHz, 1 mA | at least 40 dB | 77.1 dB | ff_3v6_85 | extracted core |
 | ea_gain | at least 60 dB | 80.7 dB | ff_3v6_85 | extracted core |
 | function_typical, vout at ready | 1.164 to 1.236 V | 1.199 V | tt_3v3_27 | extracted core |
