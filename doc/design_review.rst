@@ -907,11 +907,11 @@ the clean-clone CI run of commit 2e7435e (``signoff run signoff/regulator.toml``
      - ``signoff sim signoff/regulator.toml load_step --at large_cap=1
        --at iheld=0``. No row holds the variant.
    * - D1
-     - 100 pF on vout gives loop_pm at no load of 39.2 and 43.6 degrees at
-       ff_3v6_85 and tt_3v3_27; rst_n low leaves vdd_good on.
+     - 100 pF on vout: no-load loop_pm 39.2 and 43.6 degrees at ff_3v6_85
+       and tt_3v3_27; rst_n low leaves vdd_good on.
      - misleads the host
      - Datasheet sections 3.1, 5.2, 6 say so.
-     - loop deck, 100 pF, run once.
+     - loop deck with 100 pF on 8f3eada, core extracted.
 
 The reviewer also ran these and found them sound, on the same commit. The
 loop at ff_3v6_85 with no load had 56.8 degrees and 21.8 dB. The wake with

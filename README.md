@@ -209,8 +209,11 @@ every target that simulates the regulator runs first. `make corners`,
 alone they take less. `bash .ci/run` took 35 min 49 s on a clean clone of
 commit 2e7435e with an empty HOME, of which the regulator's rows took
 31 min 39 s, and 33 min 46 s on commit 3c78f91, which ended SIGNOFF OPEN
-with every failing row on the pending list (regulator rows 29 min 48 s). That is over the 30 minutes the project allows, and the item
-is open in `signoff/pending`. The wake bench (48 runs, the variant's runs
+with every failing row on the pending list (regulator rows 29 min 48 s).
+The same run on commit 89b608e, with the same benches, took 71 min 35 s
+(regulator rows 58 min 32 s, faults 4 min 47 s) and also ended SIGNOFF
+OPEN; why it took twice as long was not looked into. Either is over the
+30 minutes the project allows, and the item is open in `signoff/pending`. The wake bench (48 runs, the variant's runs
 4 to 5.5 us long), load_step (46 runs) and load_edge (26 runs) take most
 of it.
 
